@@ -1,0 +1,48 @@
+# sensorcyclicadc build, tests and sign-off
+
+PYTHON   ?= python3
+BUILD    := build
+CONFIG   := signoff/sensorcyclicadc.toml
+VIN_LSB  ?= 128.25
+CORNER   ?= tt
+
+RTL      := rtl/sequencer.sv
+COSIM    := $(BUILD)/rtl/sequencer
+TB       := $(BUILD)/rtl/sequencer_tb
+
+.PHONY: all setup rtl pytest sequencer-test signoff test convert clean
+
+all: rtl
+
+setup:
+	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir numpy pytest
+
+# sequencer for d_cosim, one vvp image
+rtl: $(COSIM)
+
+$(COSIM): rtl/sequencer_cosim.sv $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ rtl/sequencer_cosim.sv $(RTL)
+
+$(TB): tests/sequencer/sequencer_tb.sv $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ tests/sequencer/sequencer_tb.sv $(RTL)
+
+sequencer-test: $(TB)
+	vvp -n $(TB) | tee $(BUILD)/rtl/sequencer_tb.log
+	grep -q '^failures = 0$$' $(BUILD)/rtl/sequencer_tb.log
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+test: pytest sequencer-test signoff
+
+# one DC input on the transistor converter at one corner
+convert: setup rtl
+	signoff sim $(CONFIG) converter --corner $(CORNER) --at vin_lsb=$(VIN_LSB)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,1 @@
+"""Measurements on sensorcyclicadc simulation results."""

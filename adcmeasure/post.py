@@ -1,0 +1,66 @@
+"""Post steps of the benches: read what a deck left in its run folder and
+print figures as 'name = value'. A missing or garbled file exits non-zero."""
+
+import os
+import sys
+
+from . import codes, records, settling, spectrum
+
+
+def _run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise records.RecordError("SIGNOFF_DIR is not set")
+    return folder
+
+
+def sampler(folder):
+    """samples.txt: one held differential value a line, in sample order."""
+    samples = records.read_column(os.path.join(folder, "samples.txt"))
+    if len(samples) < 32:
+        raise records.RecordError(f"only {len(samples)} samples")
+    print(f"sfdr_db = {spectrum.sfdr_db(samples):.3f}")
+    print(f"sndr_db = {spectrum.sndr_db(samples):.3f}")
+
+
+BIT_NAMES = [f"d{bit}" for bit in range(codes.BITS - 1, -1, -1)]
+
+
+def converter(folder):
+    """converter.txt: vin_lsb, vdd and the output bits d9 to d0 as volts."""
+    pairs = records.read_pairs(os.path.join(folder, "converter.txt"), ["vin_lsb", "vdd"] + BIT_NAMES)
+    code = codes.code_from_levels([pairs[name] for name in BIT_NAMES], pairs["vdd"])
+    print(f"code = {code}")
+    print(f"code_error_lsb = {codes.code_error_lsb(code, pairs['vin_lsb']):.3f}")
+
+
+def mdac_settle(folder):
+    """residues.txt: held input V0 and residue V1 of two inputs, each after a
+    160 ns and a 1 us amplify, differential volts."""
+    names = ["v0_a", "v1_a_short", "v1_a_long", "v0_b", "v1_b_short", "v1_b_long"]
+    r = records.read_pairs(os.path.join(folder, "residues.txt"), names)
+    error_a = 1000.0 * abs(r["v1_a_short"] - r["v1_a_long"])
+    error_b = 1000.0 * abs(r["v1_b_short"] - r["v1_b_long"])
+    print(f"settle_error_mv = {max(error_a, error_b):.4f}")
+    print(f"gain_static = {settling.interstage_gain(r['v0_a'], r['v1_a_long'], r['v0_b'], r['v1_b_long']):.6f}")
+    print(f"gain_160ns = {settling.interstage_gain(r['v0_a'], r['v1_a_short'], r['v0_b'], r['v1_b_short']):.6f}")
+
+
+STEPS = {"sampler": sampler, "converter": converter, "mdac_settle": mdac_settle}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in STEPS:
+        names = "|".join(STEPS)
+        print(f"usage: python3 -m adcmeasure.post {{{names}}}", file=sys.stderr)
+        return 2
+    try:
+        STEPS[argv[1]](_run_dir())
+    except (records.RecordError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,127 @@
+mdac_settle: residue settling in a 160 ns amplify, and the static interstage gain from a 1 us one
+.param vin_diff=0.16
+.param stretch=0
+.param hc=20n
+
+* half-clock grid of the sequencer: 32 clocks of wait, then track, the hold slot and
+* one amplify slot of set B with d = +1. stretch lengthens the amplify to 1 us.
+.param c0={64*hc}
+.param t_hold_end={c0 + 99*hc}
+.csparam t_hold_end={t_hold_end} t_amp_short={c0 + 110*hc} t_amp_long={c0 + 110*hc + 840n}
+
+.include circuits/adc_core.sp
+
+* supply, references, bias, ramped up from zero
+.param t_ramp=50n
+Vdd vdd_source 0 pwl(0 0 {t_ramp} {vdd})
+Rdd vdd_source vdd 1
+Vrefp vrefp_source 0 pwl(0 0 {t_ramp} 0.9)
+Rrefp vrefp_source vrefp 20
+Vrefn vrefn_source 0 pwl(0 0 {t_ramp} 0.3)
+Rrefn vrefn_source vrefn 20
+Ibias vdd_source ibias 10u
+Rbias_out vdd_source ibias 20meg
+
+* DC input through the multiplexer output impedance
+Vinp vinp_source 0 pwl(0 0 {t_ramp} {0.6 + vin_diff/2})
+Rinp vinp_source vinp 1k
+Vinn vinn_source 0 pwl(0 0 {t_ramp} {0.6 - vin_diff/2})
+Rinn vinn_source vinn 1k
+
+* phases as the sequencer gives them, 1 ns edges through 100 Ohm
+.param e=1n
+Va_in pa_in 0 pwl(0 0 {t_ramp} {vdd} {c0+89*hc} {vdd} {c0+89*hc+e} 0)
+Va_ref pa_ref 0 pwl(0 0 {t_ramp} {vdd} {c0+88*hc} {vdd} {c0+88*hc+e} 0
++ {c0+102*hc} 0 {c0+102*hc+e} {vdd} {c0+110*hc+stretch} {vdd} {c0+110*hc+stretch+e} 0)
+Va_sum pa_sum 0 pwl(0 0 {c0+91*hc} 0 {c0+91*hc+e} {vdd} {c0+101*hc} {vdd} {c0+101*hc+e} 0)
+Va_res_s pa_res_s 0 pwl(0 0 {c0+91*hc} 0 {c0+91*hc+e} {vdd} {c0+111*hc+stretch} {vdd}
++ {c0+111*hc+stretch+e} 0)
+Va_res_f pa_res_f 0 pwl(0 0 {c0+91*hc} 0 {c0+91*hc+e} {vdd})
+Vb_sum pb_sum 0 pwl(0 0 {t_ramp} {vdd} {c0+90*hc} {vdd} {c0+90*hc+e} 0 {c0+102*hc} 0 {c0+102*hc+e} {vdd})
+Vb_ref pb_ref 0 pwl(0 0 {t_ramp} {vdd} {c0+hc} {vdd} {c0+hc+e} 0
++ {c0+91*hc} 0 {c0+91*hc+e} {vdd} {c0+99*hc} {vdd} {c0+99*hc+e} 0)
+Vb_res_s pb_res_s 0 pwl(0 0 {t_ramp} {vdd} {c0} {vdd} {c0+e} 0 {c0+2*hc} 0 {c0+2*hc+e} {vdd}
++ {c0+100*hc} {vdd} {c0+100*hc+e} 0)
+Vb_dac pb_dac 0 pwl(0 0 {c0+102*hc} 0 {c0+102*hc+e} {vdd})
+Vstrobe_odd pstrobe_odd 0 pwl(0 0 {c0+100*hc} 0 {c0+100*hc+e} {vdd} {c0+102*hc} {vdd} {c0+102*hc+e} 0)
+Vstrobe_even pstrobe_even 0 pwl(0 0 {c0+111*hc+stretch} 0 {c0+111*hc+stretch+e} {vdd})
+Vcm_p1 pcm_p1 0 pwl(0 0 {t_ramp} {vdd})
+Vcm_init pcm_init 0 pwl(0 0 {t_ramp} {vdd} {c0} {vdd} {c0+e} 0)
+Ra_in pa_in s_a_in 100
+Ra_ref pa_ref s_a_ref 100
+Ra_sum pa_sum s_a_sum 100
+Ra_res_s pa_res_s s_a_res_s 100
+Ra_res_f pa_res_f s_a_res_f 100
+Rb_sum pb_sum s_b_sum 100
+Rb_ref pb_ref s_b_ref 100
+Rb_res_s pb_res_s s_b_res_s 100
+Rb_d1p pb_dac s_b_d1p 100
+Rb_d2p pb_dac s_b_d2p 100
+Rstrobe_odd pstrobe_odd s_strobe_odd 100
+Rstrobe_even pstrobe_even s_strobe_even 100
+Rcm_p1 pcm_p1 s_cm_p1 100
+Rcm_init pcm_init s_cm_init 100
+
+* comparators load the residue and strobe as in a conversion; their outputs go to
+* the sequencer's input capacitance, which adc_core already carries as wire load
+Xcore vdd 0 vinp vinn vrefp vrefn ibias
++ s_a_in s_a_res_s s_a_res_f s_a_sum s_a_ref 0 0 0
++ 0 s_b_res_s s_b_sum s_b_ref s_b_d1p 0 s_b_d2p 0
++ s_strobe_odd s_strobe_even s_cm_p1 0 s_cm_init 0
++ comp_hi comp_lo
++ adc_core
+
+.save v(xcore.outp) v(xcore.outn)
+.tran 0.2n {c0 + 120*hc + 840n} uic
+
+.control
+* Each run gets a plot of its own, so results are kept in control variables.
+
+* input a, 160 ns and 1 us
+run
+meas tran v0_a_p find v(xcore.outp) at=$&t_hold_end
+meas tran v0_a_n find v(xcore.outn) at=$&t_hold_end
+meas tran v1_as_p find v(xcore.outp) at=$&t_amp_short
+meas tran v1_as_n find v(xcore.outn) at=$&t_amp_short
+let res = v0_a_p - v0_a_n
+set v0_a = "$&res"
+let res = v1_as_p - v1_as_n
+set v1_a_short = "$&res"
+
+alterparam stretch=840n
+reset
+run
+meas tran v1_al_p find v(xcore.outp) at=$&t_amp_long
+meas tran v1_al_n find v(xcore.outn) at=$&t_amp_long
+let res = v1_al_p - v1_al_n
+set v1_a_long = "$&res"
+
+* input b, 1 us and 160 ns
+alterparam vin_diff=0.30
+reset
+run
+meas tran v0_b_p find v(xcore.outp) at=$&t_hold_end
+meas tran v0_b_n find v(xcore.outn) at=$&t_hold_end
+meas tran v1_bl_p find v(xcore.outp) at=$&t_amp_long
+meas tran v1_bl_n find v(xcore.outn) at=$&t_amp_long
+let res = v0_b_p - v0_b_n
+set v0_b = "$&res"
+let res = v1_bl_p - v1_bl_n
+set v1_b_long = "$&res"
+
+alterparam stretch=0
+reset
+run
+meas tran v1_bs_p find v(xcore.outp) at=$&t_amp_short
+meas tran v1_bs_n find v(xcore.outn) at=$&t_amp_short
+let res = v1_bs_p - v1_bs_n
+set v1_b_short = "$&res"
+
+echo "v0_a $v0_a" > residues.txt
+echo "v1_a_short $v1_a_short" >> residues.txt
+echo "v1_a_long $v1_a_long" >> residues.txt
+echo "v0_b $v0_b" >> residues.txt
+echo "v1_b_short $v1_b_short" >> residues.txt
+echo "v1_b_long $v1_b_long" >> residues.txt
+.endc
+.end

@@ -1,0 +1,178 @@
+OTA loop gain and phase margin in the hold and track phases
+.param slow=0
+.param track=0
+
+* supplies and references, each through a source impedance
+Vdd vdd 0 {vdd}
+Vrefp vrefp_s 0 0.9
+Rrefp vrefp_s vrefp 50
+Vrefn vrefn_s 0 0.3
+Rrefn vrefn_s vrefn 50
+Vvin vin_s 0 0.6
+Rvinp vin_s vinp 100
+Rvinn vin_s vinn 100
+Ibias vdd ibias 10u
+
+* Phase inputs for the two configurations. Hold (track = 0): set A flipped around, set B
+* sampling the output. Track (track = 1): set B on the summing node, set A on the input.
+Vs_a_in s_a_in_s 0 {track*vdd}
+Ra_in s_a_in_s s_a_in 100
+Vs_a_res_s s_a_res_s_s 0 {(1-track)*vdd}
+Ra_res_s s_a_res_s_s s_a_res_s 100
+Vs_a_res_f s_a_res_f_s 0 {(1-track)*vdd}
+Ra_res_f s_a_res_f_s s_a_res_f 100
+Vs_a_sum s_a_sum_s 0 {(1-track)*vdd}
+Ra_sum s_a_sum_s s_a_sum 100
+Vs_a_ref s_a_ref_s 0 {track*vdd}
+Ra_ref s_a_ref_s s_a_ref 100
+Vs_b_res_s s_b_res_s_s 0 {vdd}
+Rb_res_s s_b_res_s_s s_b_res_s 100
+Vs_b_sum s_b_sum_s 0 {track*vdd}
+Rb_sum s_b_sum_s s_b_sum 100
+Vs_b_ref s_b_ref_s 0 {(1-track)*vdd}
+Rb_ref s_b_ref_s s_b_ref 100
+Vs_cm_p2 s_cm_p2_s 0 {vdd}
+Rcm_p2 s_cm_p2_s s_cm_p2 100
+Vslow slow_s 0 {slow*vdd}
+Rbias_slow slow_s s_bias_slow 100
+Xdrv vdd 0
++ s_a_in s_a_res_s s_a_res_f s_a_sum s_a_ref 0 0 0
++ 0 s_b_res_s s_b_sum s_b_ref 0 0 0 0
++ 0 0 0 s_cm_p2 0 s_bias_slow
++ a_in a_in_b a_res_s a_res_s_b a_res_f a_res_f_b a_sum a_sum_b
++ a_ref a_ref_b a_d1p a_d1p_b a_d1n a_d1n_b a_d2p a_d2p_b
++ a_d2n a_d2n_b b_res_s b_res_s_b b_sum b_sum_b b_ref b_ref_b
++ b_d1p b_d1p_b b_d1n b_d1n_b b_d2p b_d2p_b b_d2n b_d2n_b
++ strobe strobe_b cm_p1 cm_p1_b cm_p2 cm_p2_b cm_init cm_init_b
++ bias_slow bias_slow_b phase_driver
+
+* Bootstrapped gates held at the passed level plus VDD, which is what the bootstrap cells
+* give a closed switch. Open ones sit at vss.
+Vg_in g_in_s 0 {track*(0.6+vdd)}
+Rg_in_p g_in_s g_in_p 100
+Rg_in_n g_in_s g_in_n 100
+Vg_ras g_ras_s 0 {(1-track)*(0.6+vdd)}
+Rg_ras_p g_ras_s g_ras_p 100
+Rg_ras_n g_ras_s g_ras_n 100
+Vg_raf g_raf_s 0 {(1-track)*(0.6+vdd)}
+Rg_raf_p g_raf_s g_raf_p 100
+Rg_raf_n g_raf_s g_raf_n 100
+Vg_rbs g_rbs_s 0 {0.6+vdd}
+Rg_rbs_p g_rbs_s g_rbs_p 100
+Rg_rbs_n g_rbs_s g_rbs_n 100
+
+* MDAC network
+Xsw vdd 0 vinp vinn outp outn sump sumn vrefp vrefn
++ sa_p ca1_p ca2_p fa_p sa_n ca1_n ca2_n fa_n sb_p cb1_p cb2_p sb_n cb1_n cb2_n
++ g_in_p g_in_n g_ras_p g_ras_n g_raf_p g_raf_n g_rbs_p g_rbs_n
++ a_in a_in_b a_res_s a_res_s_b a_res_f a_res_f_b b_res_s b_res_s_b
++ a_sum a_sum_b a_ref a_ref_b b_sum b_sum_b b_ref b_ref_b
++ a_d1p a_d1p_b a_d1n a_d1n_b a_d2p a_d2p_b a_d2n a_d2n_b
++ b_d1p b_d1p_b b_d1n b_d1n_b b_d2p b_d2p_b b_d2n b_d2n_b mdac_switches
+Xcaps 0 sa_p ca1_p ca2_p fa_p sa_n ca1_n ca2_n fa_n
++ sb_p cb1_p cb2_p outp sb_n cb1_n cb2_n outn mdac_caps
+
+* summing-node parasitic beyond the switches, caps and OTA gates
+XWsump sump 0 cparasitic c=15f
+XWsumn sumn 0 cparasitic c=15f
+
+* comparators in reset and the ladder that feeds them and the CMFB
+Xladder vrefp vrefn vth_hi vcm vth_lo 0 ref_ladder
+Xcomp_hi vdd 0 outp outn vth_hi vth_lo strobe q_hi qb_hi comparator
+Xcomp_lo vdd 0 outp outn vth_lo vth_hi strobe q_lo qb_lo comparator
+
+* amplifier under test
+Xbias vdd 0 ibias bias_slow bias_slow_b vbp vcp vcn vrz bias
+Xota vdd 0 inp inn outp outn vbp vcp vcn vrz ctl vpref ota
+Xcmfb vdd 0 outp outn vcm ctl vpref ibias cm_p1 cm_p1_b cm_p2 cm_p2_b cm_init cm_init_b cmfb
+
+* Loop break at the OTA inputs, differential injection after Tian. sump carries the
+* feedback from outp, so it drives the inverting input inn.
+Vdrv_p sumn brk_p 0
+Vinj_p inp brk_p dc 0 ac 0.5
+Iinj_p 0 brk_p dc 0 ac 0
+Vdrv_n sump brk_n 0
+Vinj_n inn brk_n dc 0 ac 0.5 180
+Iinj_n 0 brk_n dc 0 ac 0
+
+* Instrumentation, open above a few Hz. The inductors give the floating summing nodes
+* their DC level, and the servo holds ctl where the settled refresh would put it.
+Lsum_p sump vrefn 1e12
+Lsum_n sumn vrefn 1e12
+Eservo servo 0 vol='v(vpref) + 0.5*tanh(20*((v(outp)+v(outn))/2 - v(vcm)))'
+Lservo servo ctl 1e12
+
+.control
+save v(brk_p) v(brk_n) v(inp) v(inn) i(vdrv_p) i(vdrv_n) i(vinj_p) i(vinj_n)
+
+* hold
+op
+ac dec 20 10 1e9
+alter @vinj_p[acmag]=0
+alter @vinj_n[acmag]=0
+alter @iinj_p[acmag]=0.5
+alter @iinj_n[acmag]=0.5
+alter @iinj_n[acphase]=180
+ac dec 20 10 1e9
+let tv = -(ac1.v(brk_p)-ac1.v(brk_n))/(ac1.v(inp)-ac1.v(inn))
+let ti = (ac2.i(vdrv_p)-ac2.i(vdrv_n))/(ac2.i(vinj_p)-ac2.i(vinj_n))
+let loop = (tv*ti-1)/(tv+ti+2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+let loop_re = real(loop)
+setplot ac2
+* Leakage on the floating summing nodes lowers the loop gain below about 1 kHz at 85 C,
+* so the figure is the plateau between that corner and the dominant pole.
+meas ac hold_low_re find loop_re at=1e3
+meas ac hold_low_db max loop_db from=100 to=1e5
+meas ac hold_unity_hz when loop_db=0 fall=1
+meas ac hold_unity_deg find loop_deg at=hold_unity_hz
+let margin = 180 + hold_unity_deg
+if hold_low_re > 0
+  let gain_fig = hold_low_db
+  let margin_fig = margin
+else
+  echo "hold loop sign is positive at low frequency"
+  let gain_fig = -99
+  let margin_fig = -99
+end
+echo "loop_gain_db = $&gain_fig"
+echo "phase_margin_deg = $&margin_fig"
+
+* track
+alterparam track=1
+reset
+op
+ac dec 20 10 1e9
+alter @vinj_p[acmag]=0
+alter @vinj_n[acmag]=0
+alter @iinj_p[acmag]=0.5
+alter @iinj_n[acmag]=0.5
+alter @iinj_n[acphase]=180
+ac dec 20 10 1e9
+let tv = -(ac3.v(brk_p)-ac3.v(brk_n))/(ac3.v(inp)-ac3.v(inn))
+let ti = (ac4.i(vdrv_p)-ac4.i(vdrv_n))/(ac4.i(vinj_p)-ac4.i(vinj_n))
+let loop = (tv*ti-1)/(tv+ti+2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+let loop_re = real(loop)
+setplot ac4
+* Leakage on the floating summing nodes lowers the loop gain below about 1 kHz at 85 C,
+* so the figure is the plateau between that corner and the dominant pole.
+meas ac track_low_re find loop_re at=1e3
+meas ac track_low_db max loop_db from=100 to=1e5
+meas ac track_unity_hz when loop_db=0 fall=1
+meas ac track_unity_deg find loop_deg at=track_unity_hz
+let margin = 180 + track_unity_deg
+if track_low_re > 0
+  let gain_fig = track_low_db
+  let margin_fig = margin
+else
+  echo "track loop sign is positive at low frequency"
+  let gain_fig = -99
+  let margin_fig = -99
+end
+echo "loop_gain_db = $&gain_fig"
+echo "phase_margin_deg = $&margin_fig"
+.endc
+.end

@@ -1,0 +1,47 @@
+startup: whole core from a supply ramp, sequencer running, state at the end of the power-up wait
+.param slow=0
+.param vin_lsb=0.25
+.param tclk=40n
+.param t_release={5*tclk}
+
+* the wait ends when the first conversion starts, 34.5 clocks after reset falls; the
+* settled state is read in the second conversion's track phase, 140 clocks later
+.param t_wait_end={39.5*tclk - 1n}
+.param t_settled={179.5*tclk}
+.csparam t_wait_end={t_wait_end} t_settled={t_settled} vdd_value={vdd}
+
+.include benches/include/converter_fixture.sp
+
+.save v(xcore.outp) v(xcore.outn) v(xcore.vcm)
+.save v(xcore.xboot_raf_p.top) v(xcore.xboot_raf_p.bottom)
+.save v(xcore.xboot_ras_n.top) v(xcore.xboot_ras_n.bottom)
+.save @n.xcore.xota.xmtail.nsg13_lv_pmos[ids]
+.tran 0.5n {t_settled + 1n} uic
+
+.control
+run
+
+* OTA first-stage current, from its tail device
+meas tran tail_wait find @n.xcore.xota.xmtail.nsg13_lv_pmos[ids] at=$&t_wait_end
+meas tran tail_settled find @n.xcore.xota.xmtail.nsg13_lv_pmos[ids] at=$&t_settled
+let ota_current_error_pct = 100*abs(tail_wait - tail_settled)/abs(tail_settled)
+echo "ota_current_error_pct = $&ota_current_error_pct"
+
+* output common mode against the CMFB target
+meas tran outp_wait find v(xcore.outp) at=$&t_wait_end
+meas tran outn_wait find v(xcore.outn) at=$&t_wait_end
+meas tran vcm_wait find v(xcore.vcm) at=$&t_wait_end
+let cm_error_mv = 1000*abs((outp_wait + outn_wait)/2 - vcm_wait)
+echo "cm_error_mv = $&cm_error_mv"
+
+* boost capacitors of two residue cells that charge during the wait
+meas tran top_f find v(xcore.xboot_raf_p.top) at=$&t_wait_end
+meas tran bottom_f find v(xcore.xboot_raf_p.bottom) at=$&t_wait_end
+meas tran top_s find v(xcore.xboot_ras_n.top) at=$&t_wait_end
+meas tran bottom_s find v(xcore.xboot_ras_n.bottom) at=$&t_wait_end
+let boot_error_f = 100*abs(vdd_value - (top_f - bottom_f))/vdd_value
+let boot_error_s = 100*abs(vdd_value - (top_s - bottom_s))/vdd_value
+let boot_error_pct = boot_error_f*(boot_error_f >= boot_error_s) + boot_error_s*(boot_error_f < boot_error_s)
+echo "boot_error_pct = $&boot_error_pct"
+.endc
+.end

@@ -1,0 +1,319 @@
+// Conversion sequencer of the cyclic ADC. A conversion is 100 clocks, counted
+// on a half-clock grid: 90 half-clocks of track, then ten slots of 11 half-clocks
+// in which the two capacitor sets take turns amplifying and sampling. Because a
+// slot is an odd number of half-clocks, each phase is placed so that it only ever
+// changes on one kind of clock edge, and comes straight from a flop of that edge.
+// The ten redundant decisions are added into dout at the start of the next
+// conversion, with valid high for one clock.
+
+`timescale 1ns/1ps
+
+module sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       slow,
+    input  logic       comp_hi,
+    input  logic       comp_lo,
+
+    // set A
+    output logic       a_in,
+    output logic       a_res_s,
+    output logic       a_res_f,
+    output logic       a_sum,
+    output logic       a_ref,
+    output logic       a_d1p,
+    output logic       a_d1n,
+    output logic       a_d2p,
+    output logic       a_d2n,
+
+    // set B
+    output logic       b_res_s,
+    output logic       b_sum,
+    output logic       b_ref,
+    output logic       b_d1p,
+    output logic       b_d1n,
+    output logic       b_d2p,
+    output logic       b_d2n,
+
+    // comparators, CMFB, bias
+    output logic       strobe_odd,
+    output logic       strobe_even,
+    output logic       cm_p1,
+    output logic       cm_p2,
+    output logic       cm_init,
+    output logic       bias_slow,
+
+    // result
+    output logic [9:0] dout,
+    output logic       valid,
+    output logic       track
+);
+
+  localparam int HALVES     = 200;
+  localparam int TRACK_END  = 90;
+  localparam int SLOT_LEN   = 11;
+  localparam int WAIT_CLKS  = 32;
+  localparam int INIT_CLKS  = 32;
+
+
+  // Phase vector, one bit a phase
+  typedef struct packed {
+    logic a_in, a_res_s, a_res_f, a_sum, a_ref, a_d1p, a_d1n, a_d2p, a_d2n;
+    logic b_res_s, b_sum, b_ref, b_d1p, b_d1n, b_d2p, b_d2n;
+    logic strobe_odd, strobe_even, cm_p1, cm_p2, track;
+  } phases_t;
+
+  // reset synchroniser
+  logic [1:0] rst_pipe;
+  logic       rst_ok;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) rst_pipe <= 2'b00;
+    else        rst_pipe <= {rst_pipe[0], 1'b1};
+
+  assign rst_ok = rst_pipe[1];
+
+  // speed pin synchroniser
+  logic [1:0] slow_pipe;
+
+  always_ff @(posedge clk or negedge rst_ok)
+    if (!rst_ok) slow_pipe <= 2'b00;
+    else         slow_pipe <= {slow_pipe[0], slow};
+
+  // counters
+  logic       running, counting;
+  logic [5:0] wait_count;
+  logic [6:0] cycle;
+  logic [6:0] cycle_next;
+  logic       boundary;
+
+  assign cycle_next = (cycle == 7'd99) ? 7'd0 : cycle + 7'd1;
+  assign boundary   = running && (cycle_next == 7'd0);
+
+  // decisions: hi and lo comparator bits of slots 1 to 10. Odd slots end on a
+  // falling edge and even slots on a rising one, so each half has its own flops.
+  logic [4:0]  odd_hi, odd_lo, even_hi, even_lo;
+  logic [10:1] dec_hi, dec_lo;
+
+  always_comb
+    for (int i = 0; i < 5; i++) begin
+      dec_hi[2*i+1] = odd_hi[i];
+      dec_lo[2*i+1] = odd_lo[i];
+      dec_hi[2*i+2] = even_hi[i];
+      dec_lo[2*i+2] = even_lo[i];
+    end
+
+  // Level of every phase during the half-clock that starts at h
+  function automatic phases_t phases_at(input int h, input logic [10:1] hi,
+                                        input logic [10:1] lo, input logic on);
+    phases_t p;
+    int      slot, s, start;
+    logic    d_hi, d_lo;
+
+    p = '0;
+    if (!on) begin
+      // Power-up wait: every bootstrap is off so its capacitor charges, and set B
+      // holds the summing node at vrefn while the CMFB initialises.
+      p.a_ref   = 1'b1;
+      p.b_sum   = 1'b1;
+      p.b_ref   = 1'b1;
+      p.cm_p1   = 1'b1;
+      return p;
+    end
+
+    if (h < TRACK_END) begin
+      slot = 0;
+      s    = h;
+    end else begin
+      slot = (h - TRACK_END) / SLOT_LEN + 1;
+      s    = (h - TRACK_END) % SLOT_LEN;
+    end
+    start = h - s;
+
+    // track
+    p.a_ref   = (h < TRACK_END - 2);
+    p.a_in    = (h >= 1) && (h < TRACK_END - 1);
+    p.b_res_s = (h >= 2) && (h < TRACK_END + 10);
+    p.b_sum   = (h < TRACK_END);
+    p.track   = (h >= 2) && (h < TRACK_END);
+    p.a_res_f = (h >= TRACK_END + 1) && (h < HALVES - 1);
+
+    // slot 10 strobe ends in the next conversion
+    p.strobe_even = (h == 0);
+
+    // CMFB refresh toggles at the boundaries of slots 3 to 10. Eight toggles a
+    // conversion keep p1 on rising edges and p2 on falling ones.
+    p.cm_p1 = (slot <= 2) || (slot % 2 == 0 && s >= 1);
+    p.cm_p2 = (slot >= 3) && (slot % 2 == 1) && (s >= 1);
+
+    if (slot >= 1) begin
+      d_hi = (slot >= 2) ? hi[slot-1] : 1'b0;
+      d_lo = (slot >= 2) ? lo[slot-1] : 1'b0;
+
+      if (slot % 2 == 1) begin
+        // set A amplifies (slot 1: holds), set B samples
+        p.a_sum   = (s >= 1);
+        p.b_ref   = (s >= 1) && (s < 9);
+        if (slot >= 3)
+          p.b_res_s = (s >= 2) && (s < 10);
+        if (slot == 1)
+          p.a_res_s = (s >= 1);
+        else if (s >= 1) begin
+          p.a_d1p = d_hi || d_lo;
+          p.a_d1n = !(d_hi || d_lo);
+          p.a_d2p = d_hi;
+          p.a_d2n = !d_hi;
+        end
+        p.strobe_odd = (s >= 10);
+      end else begin
+        // set B amplifies, set A samples
+        p.b_sum   = (s >= 1);
+        p.a_ref   = (s >= 1) && (s < 9);
+        p.a_res_s = (slot == 2) ? (s < 10) : ((s >= 2) && (s < 10));
+        if (s >= 1) begin
+          p.b_d1p = d_hi || d_lo;
+          p.b_d1n = !(d_hi || d_lo);
+          p.b_d2p = d_hi;
+          p.b_d2n = !d_hi;
+        end
+        p.strobe_even = (s >= 10);
+      end
+    end
+
+    // the strobe of slot k stays high through s=0 of slot k+1
+    if (slot >= 2 && s == 0) begin
+      if (slot % 2 == 0) p.strobe_odd  = 1'b1;
+      else               p.strobe_even = 1'b1;
+    end
+    return p;
+  endfunction
+
+  // code from the ten decisions, in half-LSB steps before the final shift
+  function automatic logic [9:0] code_of(input logic [10:1] hi, input logic [10:1] lo);
+    int sum;
+    sum = 1024;
+    for (int i = 1; i <= 10; i++) begin
+      if (hi[i])       sum += (1 << (10 - i));
+      else if (!lo[i]) sum -= (1 << (10 - i));
+    end
+    sum = sum >>> 1;
+    if (sum < 0)    sum = 0;
+    if (sum > 1023) sum = 1023;
+    return sum[9:0];
+  endfunction
+
+  // posedge domain
+  phases_t    pos_next;
+  logic       change;
+  logic       started, have_result;
+  logic       invalid_now, invalid_done;
+  logic [5:0] init_count;
+
+  assign pos_next = phases_at(2 * int'(cycle_next), dec_hi, dec_lo, running);
+  assign change   = boundary && (slow_pipe[1] != bias_slow);
+
+  always_ff @(posedge clk or negedge rst_ok) begin
+    if (!rst_ok) begin
+      running      <= 1'b0;
+      counting     <= 1'b0;
+      wait_count   <= '0;
+      cycle        <= 7'd99;
+      bias_slow    <= 1'b0;
+      started      <= 1'b0;
+      have_result  <= 1'b0;
+      invalid_now  <= 1'b0;
+      invalid_done <= 1'b0;
+      init_count   <= '0;
+      cm_init      <= 1'b1;
+      dout         <= '0;
+      valid        <= 1'b0;
+      even_hi      <= '0;
+      even_lo      <= '0;
+      {a_ref, b_sum, b_res_s, b_d1p, b_d1n, b_d2p, b_d2n} <= 7'b1100000;
+      {strobe_odd, cm_p1, track} <= 3'b010;
+    end else begin
+      // power-up wait
+      if (!running) begin
+        wait_count <= wait_count + 6'd1;
+        if (wait_count == WAIT_CLKS - 1) running <= 1'b1;
+      end else begin
+        cycle    <= cycle_next;
+        counting <= 1'b1;
+      end
+
+      // conversion boundary: speed change, result bookkeeping
+      if (boundary) begin
+        started      <= 1'b1;
+        have_result  <= started;
+        invalid_done <= invalid_now;
+        invalid_now  <= change;
+        if (change) bias_slow <= slow_pipe[1];
+      end
+
+      // CMFB init during the wait and for 32 clocks after a speed change
+      if (change)                init_count <= INIT_CLKS - 1;
+      else if (init_count != 0)  init_count <= init_count - 6'd1;
+      cm_init <= !running || change || (init_count != 0);
+
+      // decisions of even slots, taken at their slot end
+      for (int i = 0; i < 5; i++)
+        if (running && 2 * int'(cycle_next) == (TRACK_END + SLOT_LEN * (2*i+2)) % HALVES) begin
+          even_hi[i] <= comp_hi;
+          even_lo[i] <= comp_lo;
+        end
+
+      // result, one clock after the last decision
+      valid <= 1'b0;
+      if (running && cycle_next == 7'd1 && have_result) begin
+        dout  <= code_of(dec_hi, dec_lo);
+        valid <= !invalid_done;
+      end
+
+      a_ref      <= pos_next.a_ref;
+      b_sum      <= pos_next.b_sum;
+      b_res_s    <= pos_next.b_res_s;
+      b_d1p      <= pos_next.b_d1p;
+      b_d1n      <= pos_next.b_d1n;
+      b_d2p      <= pos_next.b_d2p;
+      b_d2n      <= pos_next.b_d2n;
+      strobe_odd <= pos_next.strobe_odd;
+      cm_p1      <= pos_next.cm_p1;
+      track      <= pos_next.track;
+    end
+  end
+
+  // negedge domain, which starts once the rising edge has counted the first cycle
+  phases_t neg_next;
+
+  assign neg_next = phases_at(2 * int'(cycle) + 1, dec_hi, dec_lo, counting);
+
+  always_ff @(negedge clk or negedge rst_ok) begin
+    if (!rst_ok) begin
+      odd_hi <= '0;
+      odd_lo <= '0;
+      {a_in, a_res_s, a_res_f, a_sum} <= 4'b0000;
+      {a_d1p, a_d1n, a_d2p, a_d2n}    <= 4'b0000;
+      {b_ref, strobe_even, cm_p2}     <= 3'b100;
+    end else begin
+      // decisions of odd slots, taken at their slot end
+      for (int i = 0; i < 5; i++)
+        if (counting && 2 * int'(cycle) + 1 == TRACK_END + SLOT_LEN * (2*i+1)) begin
+          odd_hi[i] <= comp_hi;
+          odd_lo[i] <= comp_lo;
+        end
+
+      a_in        <= neg_next.a_in;
+      a_res_s     <= neg_next.a_res_s;
+      a_res_f     <= neg_next.a_res_f;
+      a_sum       <= neg_next.a_sum;
+      a_d1p       <= neg_next.a_d1p;
+      a_d1n       <= neg_next.a_d1n;
+      a_d2p       <= neg_next.a_d2p;
+      a_d2n       <= neg_next.a_d2n;
+      b_ref       <= neg_next.b_ref;
+      strobe_even <= neg_next.strobe_even;
+      cm_p2       <= neg_next.cm_p2;
+    end
+  end
+
+endmodule
