@@ -4,10 +4,10 @@ comparator thresholds and decision time, comp_hi and comp_lo on the reference la
 .param test_hi=0.15
 .param test_lo=-0.15
 
-* A 1 TOhm shunt on every node carries the solver through a latch that resolves a
-* fraction of a mV from its threshold. Without it about one mismatch sample in ten
-* stopped with a timestep too small.
-.option rshunt=1e12
+* Tighter than the project default, so the solver follows a latch that resolves a
+* fraction of a mV from its threshold. At 1e-4 about one mismatch sample in twenty
+* stopped there with a timestep too small.
+.option reltol=1e-5
 
 * supply and references
 Vdd vdd 0 {vdd}

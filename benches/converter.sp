@@ -1,6 +1,7 @@
 sensorcyclicadc converter, one DC input through the transistor core and the sequencer
 .param slow=0
 .param vin_lsb=0.25
+.param mux_step=0
 .param lsb={1.2/1024}
 .param tclk={40n + slow*280n}
 

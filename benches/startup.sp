@@ -1,6 +1,7 @@
 startup: whole core from a supply ramp, sequencer running, state at the end of the power-up wait
 .param slow=0
 .param vin_lsb=0.25
+.param mux_step=0
 .param tclk=40n
 .param t_release={5*tclk}
 
