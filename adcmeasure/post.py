@@ -41,7 +41,7 @@ def mdac_settle(folder):
     r = records.read_pairs(os.path.join(folder, "residues.txt"), names)
     error_a = 1000.0 * abs(r["v1_a_short"] - r["v1_a_long"])
     error_b = 1000.0 * abs(r["v1_b_short"] - r["v1_b_long"])
-    print(f"settle_error_mv = {max(error_a, error_b):.4f}")
+    print(f"settle_error_mv = {max(error_a, error_b):.6f}")
     print(f"gain_static = {settling.interstage_gain(r['v0_a'], r['v1_a_long'], r['v0_b'], r['v1_b_long']):.6f}")
     print(f"gain_160ns = {settling.interstage_gain(r['v0_a'], r['v1_a_short'], r['v0_b'], r['v1_b_short']):.6f}")
 

@@ -2,7 +2,6 @@ sensorcyclicadc converter, one DC input through the transistor core and the sequ
 .param slow=0
 .param vin_lsb=0.25
 .param mux_step=0
-.param lsb={1.2/1024}
 .param tclk={40n + slow*280n}
 
 * reset falls at 5 clocks and the first conversion starts 34.5 clocks later, its
@@ -11,7 +10,13 @@ sensorcyclicadc converter, one DC input through the transistor core and the sequ
 .param t_start={39.5*tclk}
 .param t_read={148*tclk}
 .param t_stop={150*tclk}
+
+* With mux_step = 1 the multiplexer steps to the opposite full scale 1 ns after track
+* falls in the first conversion, which must not reach the held sample.
+.param t_mux={(39.5 + 45)*tclk + 1n + (1 - mux_step)*1}
+
 .csparam t_start={t_start} t_end={t_start + 100*tclk} t_read={t_read} vin_lsb={vin_lsb} vdd_value={vdd}
+.csparam mux_step={mux_step}
 
 .include benches/include/converter_fixture.sp
 

@@ -28,9 +28,10 @@ Rinp vinp_source vinp 1k
 Vinn vinn_source 0 pwl(0 0 {t_ramp} {0.6 - vin_diff/2})
 Rinn vinn_source vinn 1k
 
-* phases as the sequencer gives them, 1 ns edges through 100 Ohm
+* phases as the sequencer gives them, 1 ns edges through 100 Ohm; every bootstrap
+* phase stays low during the wait so its capacitor charges
 .param e=1n
-Va_in pa_in 0 pwl(0 0 {t_ramp} {vdd} {c0+89*hc} {vdd} {c0+89*hc+e} 0)
+Va_in pa_in 0 pwl(0 0 {c0+hc} 0 {c0+hc+e} {vdd} {c0+89*hc} {vdd} {c0+89*hc+e} 0)
 Va_ref pa_ref 0 pwl(0 0 {t_ramp} {vdd} {c0+88*hc} {vdd} {c0+88*hc+e} 0
 + {c0+102*hc} 0 {c0+102*hc+e} {vdd} {c0+110*hc+stretch} {vdd} {c0+110*hc+stretch+e} 0)
 Va_sum pa_sum 0 pwl(0 0 {c0+91*hc} 0 {c0+91*hc+e} {vdd} {c0+101*hc} {vdd} {c0+101*hc+e} 0)
@@ -40,8 +41,7 @@ Va_res_f pa_res_f 0 pwl(0 0 {c0+91*hc} 0 {c0+91*hc+e} {vdd})
 Vb_sum pb_sum 0 pwl(0 0 {t_ramp} {vdd} {c0+90*hc} {vdd} {c0+90*hc+e} 0 {c0+102*hc} 0 {c0+102*hc+e} {vdd})
 Vb_ref pb_ref 0 pwl(0 0 {t_ramp} {vdd} {c0+hc} {vdd} {c0+hc+e} 0
 + {c0+91*hc} 0 {c0+91*hc+e} {vdd} {c0+99*hc} {vdd} {c0+99*hc+e} 0)
-Vb_res_s pb_res_s 0 pwl(0 0 {t_ramp} {vdd} {c0} {vdd} {c0+e} 0 {c0+2*hc} 0 {c0+2*hc+e} {vdd}
-+ {c0+100*hc} {vdd} {c0+100*hc+e} 0)
+Vb_res_s pb_res_s 0 pwl(0 0 {c0+2*hc} 0 {c0+2*hc+e} {vdd} {c0+100*hc} {vdd} {c0+100*hc+e} 0)
 Vb_dac pb_dac 0 pwl(0 0 {c0+102*hc} 0 {c0+102*hc+e} {vdd})
 Vstrobe_odd pstrobe_odd 0 pwl(0 0 {c0+100*hc} 0 {c0+100*hc+e} {vdd} {c0+102*hc} {vdd} {c0+102*hc+e} 0)
 Vstrobe_even pstrobe_even 0 pwl(0 0 {c0+111*hc+stretch} 0 {c0+111*hc+stretch+e} {vdd})
@@ -72,7 +72,7 @@ Xcore vdd 0 vinp vinn vrefp vrefn ibias
 + adc_core
 
 .save v(xcore.outp) v(xcore.outn)
-.tran 0.2n {c0 + 120*hc + 840n} uic
+.tran 1n {c0 + 120*hc + 840n} uic
 
 .control
 * Each run gets a plot of its own, so results are kept in control variables.

@@ -1,9 +1,9 @@
 startup: whole core from a supply ramp, sequencer running, state at the end of the power-up wait
 .param slow=0
 .param vin_lsb=0.25
-.param mux_step=0
 .param tclk=40n
 .param t_release={5*tclk}
+.param t_mux=1
 
 * the wait ends when the first conversion starts, 34.5 clocks after reset falls; the
 * settled state is read in the second conversion's track phase, 140 clocks later
@@ -42,7 +42,7 @@ meas tran top_s find v(xcore.xboot_ras_n.top) at=$&t_wait_end
 meas tran bottom_s find v(xcore.xboot_ras_n.bottom) at=$&t_wait_end
 let boot_error_f = 100*abs(vdd_value - (top_f - bottom_f))/vdd_value
 let boot_error_s = 100*abs(vdd_value - (top_s - bottom_s))/vdd_value
-let boot_error_pct = boot_error_f*(boot_error_f >= boot_error_s) + boot_error_s*(boot_error_f < boot_error_s)
+let boot_error_pct = max(boot_error_f, boot_error_s)
 echo "boot_error_pct = $&boot_error_pct"
 .endc
 .end

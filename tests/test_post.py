@@ -1,7 +1,13 @@
+import pathlib
+import shutil
+
 import numpy as np
 import pytest
 
 from adcmeasure import post
+
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def run_step(monkeypatch, folder, step, capsys):
@@ -28,7 +34,7 @@ def test_sampler_known_answer(tmp_path, monkeypatch, capsys):
 
 
 def test_sampler_garbled_file_fails(tmp_path, monkeypatch, capsys):
-    (tmp_path / "samples.txt").write_text("0.1\nError: timestep too small\n")
+    shutil.copy(CASES / "samples_with_error_line.txt", tmp_path / "samples.txt")
     status, _ = run_step(monkeypatch, tmp_path, "sampler", capsys)
     assert status == 1
 
@@ -38,11 +44,10 @@ def test_sampler_missing_file_fails(tmp_path, monkeypatch, capsys):
     assert status == 1
 
 
-def converter_file(folder, vin_lsb, code, vdd=1.2, drop=None):
+def converter_file(folder, vin_lsb, code, vdd=1.2):
     lines = [f"vin_lsb {vin_lsb}", f"vdd {vdd}"]
     for bit in range(9, -1, -1):
-        if f"d{bit}" != drop:
-            lines.append(f"d{bit} {vdd if code >> bit & 1 else 0.0}")
+        lines.append(f"d{bit} {vdd if code >> bit & 1 else 0.0}")
     (folder / "converter.txt").write_text("\n".join(lines) + "\n")
 
 
@@ -56,7 +61,7 @@ def test_converter_known_answer(tmp_path, monkeypatch, capsys):
 
 
 def test_converter_missing_bit_fails(tmp_path, monkeypatch, capsys):
-    converter_file(tmp_path, 0.25, 512, drop="d4")
+    shutil.copy(CASES / "converter_missing_bit.txt", tmp_path / "converter.txt")
     status, _ = run_step(monkeypatch, tmp_path, "converter", capsys)
     assert status == 1
 
@@ -64,3 +69,35 @@ def test_converter_missing_bit_fails(tmp_path, monkeypatch, capsys):
 def test_unknown_step_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "nothing"]) == 2
+
+
+def residues_file(folder, values):
+    (folder / "residues.txt").write_text("\n".join(f"{name} {value}" for name, value in values.items()) + "\n")
+
+
+def test_mdac_settle_known_answer(tmp_path, monkeypatch, capsys):
+    residues_file(tmp_path, {
+        "v0_a": 0.16, "v1_a_short": -0.2795, "v1_a_long": -0.2800,
+        "v0_b": 0.30, "v1_b_short": -0.0002, "v1_b_long": 0.0000,
+    })
+    status, captured = run_step(monkeypatch, tmp_path, "mdac_settle", capsys)
+    assert status == 0
+    result = figures(captured.out)
+    assert result["settle_error_mv"] == pytest.approx(0.5, abs=1e-6)
+    assert result["gain_static"] == pytest.approx(2.0, abs=1e-6)
+    assert result["gain_160ns"] == pytest.approx(0.2793 / 0.14, abs=1e-6)
+
+
+def test_mdac_settle_takes_the_larger_error_of_either_input(tmp_path, monkeypatch, capsys):
+    residues_file(tmp_path, {
+        "v0_a": 0.16, "v1_a_short": -0.2800, "v1_a_long": -0.2800,
+        "v0_b": 0.30, "v1_b_short": 0.0004, "v1_b_long": 0.0000,
+    })
+    _, captured = run_step(monkeypatch, tmp_path, "mdac_settle", capsys)
+    assert figures(captured.out)["settle_error_mv"] == pytest.approx(0.4, abs=1e-6)
+
+
+def test_mdac_settle_missing_residue_fails(tmp_path, monkeypatch, capsys):
+    residues_file(tmp_path, {"v0_a": 0.16, "v1_a_short": -0.28, "v1_a_long": -0.28, "v0_b": 0.30})
+    status, _ = run_step(monkeypatch, tmp_path, "mdac_settle", capsys)
+    assert status == 1

@@ -1,5 +1,5 @@
 * converter fixture: bench sources, the sequencer in d_cosim and the analog core
-* needs .params vin_lsb, slow, tclk, t_release and mux_step
+* needs .params vin_lsb, slow, tclk, t_release and t_mux
 .include circuits/adc_core.sp
 
 * supply, references and bias, each from its own source, ramped up from zero
@@ -13,10 +13,8 @@ Rrefn vrefn_source vrefn 20
 Ibias vdd_source ibias 10u
 Rbias_out vdd_source ibias 20meg
 
-* input from the multiplexer, 1 kOhm a side. With mux_step = 1 the multiplexer moves to
-* the opposite full scale 1 ns after track falls in the first conversion, which must not
-* reach the held sample.
-.param t_mux={(39.5 + 45)*tclk + 1n + (1 - mux_step)*1}
+* input from the multiplexer, 1 kOhm a side, moving to the opposite full scale at t_mux
+.param lsb={1.2/1024}
 .param vin_other={vin_lsb > 0 ? -0.6 : 0.6}
 Vinp vinp_source 0 pwl(0 0 {t_ramp} {0.6 + vin_lsb*lsb/2} {t_mux} {0.6 + vin_lsb*lsb/2}
 + {t_mux + 1n} {0.6 + vin_other/2})

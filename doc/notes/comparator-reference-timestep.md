@@ -1,5 +1,5 @@
 # Timestep failures near a metastable decision
 
-In the 30-sample mismatch runs of the comparator bench at ss_cold (schematic), one to three samples stopped with "Timestep too small", always in the last bisection steps and within 3 ns of a strobe edge. The transient failed again when run on its own. At that moment one comparator was resolving an input about 0.15 mV from its threshold, with latch_p and latch_n both near 0.55 V, and ngspice named a ladder node (vrefp or vth_hi) as the trouble.
+In 30-sample mismatch runs of the comparator bench at ss_cold (schematic), one to three samples stopped with "Timestep too small", always in the last bisection steps and within 3 ns of a strobe edge. A failing transient failed again when run on its own. At that moment one comparator was resolving an input 0.15 to 0.3 mV from its threshold, with latch_p and latch_n both near 0.55 V, and ngspice named a ladder node (vrefp, vth_hi or tap_825) as the trouble. With plain resistors in place of the rppd segments the same transient completed, so we suspect the rppd model at very small steps.
 
-A 1 pF capacitor on each reference did not help, so the stiff 50 Ohm reference node was not the cause. The bench now sets `rshunt=1e12`, a 1 TOhm shunt on every node, and the three failing samples complete with thresholds in line with the others. The shunt draws about 1 pA per node. Note that other solver settings (abstol, gmin) also carried these transients through but flipped the decision at 0.15 mV of overdrive, so the bisection result is only good to a few tenths of a mV.
+Neither a 1 pF capacitor on each reference nor a 1 TOhm shunt on every node (rshunt) removed the failures. Each only moved them to other samples. The bench now sets reltol=1e-5, ten times tighter than the project default. Every known failing transient then completes, the full 30-sample run at ss_cold passes all samples, and a run takes about 20% longer. Note that solver settings of this kind change the decision at 0.15 mV of overdrive, so the bisection result is good to a few tenths of a mV.
