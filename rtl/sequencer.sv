@@ -53,7 +53,7 @@ module sequencer (
   localparam int TRACK_END  = 90;
   localparam int SLOT_LEN   = 11;
   localparam int WAIT_CLKS  = 32;
-  localparam int INIT_CLKS  = 32;
+  localparam int INIT_CLKS  = 42;
 
 
   // Phase vector, one bit a phase
@@ -204,13 +204,14 @@ module sequencer (
 
   // posedge domain
   phases_t    pos_next;
-  logic       change;
+  logic       change, first;
   logic       started, have_result;
   logic       invalid_now, invalid_done;
   logic [5:0] init_count;
 
   assign pos_next = phases_at(2 * int'(cycle_next), dec_hi, dec_lo, running);
   assign change   = boundary && (slow_pipe[1] != bias_slow);
+  assign first    = boundary && !started;
 
   always_ff @(posedge clk or negedge rst_ok) begin
     if (!rst_ok) begin
@@ -250,10 +251,12 @@ module sequencer (
         if (change) bias_slow <= slow_pipe[1];
       end
 
-      // CMFB init during the wait and for 32 clocks after a speed change
-      if (change)                init_count <= INIT_CLKS - 1;
+      // CMFB init during the wait and through the track phase of the first conversion
+      // after reset or a speed change. In the wait the OTA inputs are pinned, so an
+      // offset rails the outputs, and the CMFB must not store that common mode.
+      if (first || change)       init_count <= INIT_CLKS - 1;
       else if (init_count != 0)  init_count <= init_count - 6'd1;
-      cm_init <= !running || change || (init_count != 0);
+      cm_init <= !running || first || change || (init_count != 0);
 
       // decisions of even slots, taken at their slot end
       for (int i = 0; i < 5; i++)

@@ -84,6 +84,10 @@ module sequencer_tb;
   always @(posedge track)
     if (!a_in) fail("track rose while set A was not tracking");
 
+  // the CMFB init must be over, and quiet, when set A samples the input
+  always @(negedge a_ref)
+    if (checking && rst_n && cm_init) fail("CMFB init still running at the input sampling");
+
   // break prior make on every plate
   always @* begin
     if (checking && rst_n) begin
@@ -149,6 +153,8 @@ module sequencer_tb;
     #100 rst_n = 1'b1;
     @(posedge clk);
     check_known("after reset");
+    @(posedge track);
+    if (!cm_init) fail("CMFB init not held through the first conversion's track");
 
     // conversions at the code edges and in the middle of the range
     vin = inputs[0] * LSB;

@@ -51,11 +51,13 @@ clocks after release every bootstrap phase is low, so all eight boost capacitors
 set A's summing plates sit on vrefn, and set B holds the summing node on vrefn through
 both of its summing-plate switches. The OTA inputs therefore start at their 0.3 V common
 mode while the CMFB initialises (cm_init high). Set B releases vrefn at half-clock 1 of
-the first conversion and stays in the track loop.
+the first conversion and stays in the track loop. cm_init stays high through that
+conversion's track phase and falls at half-clock 84, because an OTA offset rails the
+outputs while the inputs are pinned and the CMFB must not store that common mode.
 
 The slow pin is synchronised and applied to bias_slow only at a conversion boundary. The
-conversion that starts with the new bias has valid low, and cm_init is high for its first
-32 clocks.
+conversion that starts with the new bias has valid low, and cm_init is again high until
+half-clock 84 of that conversion.
 
 ## Departures from the plan
 
@@ -66,3 +68,4 @@ conversion that starts with the new bias has valid low, and cm_init is high for 
 | the comparator strobes for one half-clock | the strobe is high from s = 10 to s = 1 of the next slot (40 ns) | The same edge rule. The decision is registered at s = 0, 20 ns into the strobe. |
 | the d_cosim wrapper carries every sequencer output | it carries the 22 phases and dout in one 32-bit vector, while valid and track stay inside | ngspice's Icarus bridge stalls on a wider output vector (see doc/notes). The converter deck reads dout at a fixed time, and the Icarus testbench checks valid and track. |
 | set A tracks during the power-up wait | every bootstrap phase is low during the wait | A bootstrap charges only while its phase is low. With a_in high through the wait the first conversion held 83% of its input (see doc/notes). |
+| the CMFB init runs during the wait and after a speed change | it also runs through the track phase of the first conversion after reset or a speed change, until half-clock 84 | With the summing node pinned in the wait, an offset rails the outputs, and the CMFB kept that common mode (see doc/notes). |
