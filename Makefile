@@ -42,7 +42,7 @@ test: pytest sequencer-test signoff
 
 # one DC input on the transistor converter at one corner
 convert: setup rtl
-	signoff sim $(CONFIG) converter --corner $(CORNER) --at vin_lsb=$(VIN_LSB)
+	signoff sim $(CONFIG) converter --corner $(CORNER) --samples 0 --at slow=0 --at vin_lsb=$(VIN_LSB)
 
 clean:
 	rm -rf $(BUILD)

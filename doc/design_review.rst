@@ -37,6 +37,8 @@ named here are schematic runs of ``signoff sim`` or the Icarus testbench.
      - S
      - Set B stays on the summing node with its Cs on the output during track.
      - ota_unity_ac prints the track configuration's margin next to the hold's.
+       converter_mismatch prints the converter's error under mismatch; its first
+       conversion exposed the common mode lost after the power-up wait (doc/notes).
    * - 4
      - A slow pin applied straight to the bias cuts the OTA current inside an amplify
        phase while valid still fires.
@@ -50,9 +52,9 @@ named here are schematic runs of ``signoff sim`` or the Icarus testbench.
        could pull the floating summing plates below ground.
      - S
      - track falls one half-clock after the input switches open.
-     - Icarus testbench: every fall of track is checked against the fall of a_in. The
-       converter deck with a channel step at ff_hot is not built yet and is listed in
-       signoff/pending.
+     - Icarus testbench: every fall of track is checked against the fall of a_in.
+       converter_mux steps the input to the opposite full scale 1 ns after track falls,
+       at ff_hot (project row converter_mux_step).
    * - 6
      - A gain row taken after 160 ns carries the settling error into the model
        comparison.
