@@ -1,10 +1,11 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit design by reviewers who had only the
-requirements and the plan. Each case below is one that held for the plan, in our words,
-with what was done about it and what shows it now. Severity S is serious, M minor. Runs
-named here are schematic runs of ``signoff sim`` or the Icarus testbench.
+Each case below is a failing case found in the plan before circuit design (rows 1 to 13)
+or in a second reading of the plan against the specification (row 14), in our words,
+with what was done about it and what shows it now. Severity S is serious, M minor. The
+tests named here run in CI: the signoff benches on the schematic, the Icarus testbench
+and the Python tests.
 
 .. list-table::
    :header-rows: 1

@@ -141,8 +141,10 @@ times its slowest run.
 The whole CI run took 18.8 minutes of wall time and 145 CPU minutes, of which the signoff
 spec check was 18.7 minutes. That is within the plan's budget of 400 core-minutes and
 60 minutes on 8 cores. The converter decks let ngspice choose its step between phase
-edges, bounded at 0.5 ns. The comparison of one converter run against a 0.1 ns run,
-which the plan asks for once, has not been made yet.
+edges, bounded at 0.5 ns. The deck of the tt run at 128.25 LSB from that signoff run was
+run once more outside CI with the bound at 0.1 ns (schematic). It gave the same code (640),
+a supply current within 0.001% (99.798 uA against 99.797 uA) and the same power
+(124.36 uW), in 217 s against 85 s.
 
 ## Repository
 

@@ -47,4 +47,4 @@ The largest value is the drain-source voltage of the link_gate pull-downs, which
 
 ## Start-up
 
-With the supply ramped from 0 V in 100 ns and on held low, the boost capacitor reached vdd within 0.2 us at tt, ss_cold and ff_hot (a one-off schematic run of the sampler network, not kept as a bench). The 32-clock power-up wait of 1.28 us therefore leaves a wide margin. The startup bench holds the project row for this.
+With the supply ramped from 0 V in 100 ns and on held low, the boost capacitor reached vdd within 0.2 us at tt, ss_cold and ff_hot (a one-off schematic run of the sampler network, not kept as a bench). The 32-clock power-up wait of 1.28 us therefore leaves a wide margin. The startup bench holds the specification's row for this (bootstrap_startup).
