@@ -2,7 +2,10 @@
 
 This page covers what the blocks' own pages do not: how the sequencer drives the
 core, and where the build differs from the architecture plan and why. Block pages
-are in doc/blocks, design failures met on the way in doc/notes.
+are in doc/blocks, design failures met on the way in doc/notes. Figures in the block
+pages come from `signoff sim` runs of the named benches on the schematic, made while
+each block was designed; the whole signoff run in the README gave the same values for
+the rows it holds. The few figures from one-off decks that are not kept say so.
 
 ## Conversion timing
 

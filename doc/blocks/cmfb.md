@@ -10,7 +10,7 @@ An NMOS cannot pass 0.6 V at ss, 1.08 V, -20 C, and the PMOS of a gate pair is b
 
 ## Start-up amplifier
 
-No refresh runs before slot 2 of the first conversion, 3.3 us after reset, and each refresh removes only a third of the charge error. While cm_init is high, a small differential-difference amplifier (outp and outn against two vcm devices, 1 uA of tail) drives ctl directly and holds the output common mode at vcm, and the refresh capacitors sit on vcm and vpref. When cm_init falls the amplifier's tail opens, a PMOS pulls its mirror gate to vdd, and the sense capacitors keep the charge of the settled loop. The release moves the output common mode by about 10 mV.
+No refresh toggles before slot 3 of the first conversion, and each refresh removes only a third of the charge error. While cm_init is high, a small differential-difference amplifier (outp and outn against two vcm devices, 1 uA of tail) drives ctl directly and holds the output common mode at vcm, and the refresh capacitors sit on vcm and vpref. When cm_init falls the amplifier's tail opens, a PMOS pulls its mirror gate to vdd, and the sense capacitors keep the charge of the settled loop. The release moves the output common mode by about 10 mV.
 
 ## Ports
 
