@@ -107,7 +107,7 @@ module sequencer (
   function automatic phases_t phases_at(input int h, input logic [10:1] hi,
                                         input logic [10:1] lo, input logic on);
     phases_t p;
-    int      slot, s, start;
+    int      slot, s;
     logic    d_hi, d_lo;
 
     p = '0;
@@ -128,7 +128,6 @@ module sequencer (
       slot = (h - TRACK_END) / SLOT_LEN + 1;
       s    = (h - TRACK_END) % SLOT_LEN;
     end
-    start = h - s;
 
     // track
     p.a_ref   = (h < TRACK_END - 2);
