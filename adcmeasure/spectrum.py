@@ -3,7 +3,8 @@
 import numpy as np
 
 
-def _bins(samples):
+def power_bins(samples):
+    """Power of each FFT bin, mean removed and DC zeroed; fails on a bad record."""
     record = np.asarray(samples, dtype=float)
     if record.ndim != 1 or record.size < 8:
         raise ValueError("need a one-dimensional record of at least 8 samples")
@@ -17,13 +18,13 @@ def _bins(samples):
 
 
 def fundamental_bin(samples):
-    return int(np.argmax(_bins(samples)))
+    return int(np.argmax(power_bins(samples)))
 
 
 def sfdr_db(samples):
     """Fundamental over the largest other bin, DC left out. No window: the
     record must hold a whole number of input cycles."""
-    power = _bins(samples)
+    power = power_bins(samples)
     fund = int(np.argmax(power))
     spurs = np.delete(power, [0, fund])
     largest = spurs.max()
@@ -34,7 +35,7 @@ def sfdr_db(samples):
 
 def sndr_db(samples):
     """Fundamental over the sum of every other bin, DC left out."""
-    power = _bins(samples)
+    power = power_bins(samples)
     fund = int(np.argmax(power))
     rest = power.sum() - power[fund]
     if rest <= 0.0:

@@ -16,8 +16,7 @@ from adcmeasure import records, spectrum
 
 def main(folder, output, title):
     samples = np.array(records.read_column(f"{folder}/samples.txt"))
-    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
-    power[0] = 0.0
+    power = spectrum.power_bins(samples)
     fund = int(np.argmax(power))
     floor = -130.0
     db = np.maximum(10 * np.log10(np.maximum(power, 1e-30) / power[fund]), floor)

@@ -88,7 +88,7 @@ module sequencer_tb;
   always @(negedge a_ref)
     if (checking && rst_n && cm_init) fail("CMFB init still running at the input sampling");
 
-  // break prior make on every plate
+  // break before make on every plate
   always @* begin
     if (checking && rst_n) begin
       if (a_sum && a_ref) fail("set A summing plates on the summing node and vrefn");
