@@ -10,3 +10,7 @@ The sequencer held a_in and b_res_s high through the power-up wait. A bootstrap
 charges its capacitor only while its phase is low, so those two cells never
 charged before the first conversion. Every bootstrap phase is now low during
 reset and the wait, and the Icarus testbench fails if one is high under reset.
+
+The mdac_settle bench, whose phases are PWL sources written after the sequencer,
+had the same fault (a_in and b_res_s high through its wait) and held 0.86 of its
+input at tt. Its phases now follow the mended sequencer.
