@@ -10,9 +10,9 @@ RTL      := rtl/sequencer.sv
 COSIM    := $(BUILD)/rtl/sequencer
 TB       := $(BUILD)/rtl/sequencer_tb
 
-.PHONY: all setup rtl pytest sequencer-test signoff test convert clean
+.PHONY: all setup rtl layout pytest sequencer-test signoff test convert clean
 
-all: rtl
+all: rtl layout
 
 setup:
 	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir numpy pytest
@@ -32,10 +32,21 @@ sequencer-test: $(TB)
 	vvp -n $(TB) | tee $(BUILD)/rtl/sequencer_tb.log
 	grep -q '^failures = 0$$' $(BUILD)/rtl/sequencer_tb.log
 
+# drawn blocks, Magic Tcl on the kit's device generators
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS  := ota cmfb mdac_caps
+
+layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
+	test -s $@
+
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 test: pytest sequencer-test signoff
