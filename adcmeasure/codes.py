@@ -17,18 +17,21 @@ def code_error_lsb(code, vin_lsb):
     return code - HALF - vin_lsb + 0.25
 
 
-def code_from_levels(levels, vdd):
-    """Output bits as voltages, MSB first, each judged against half the supply.
-
-    A bit between 20% and 80% of the supply is not a logic level and fails.
-    """
-    if len(levels) != BITS:
-        raise ValueError(f"expected {BITS} bits, got {len(levels)}")
+def logic_level(level, vdd):
+    """A digital output in volts as 0 or 1. Between 20% and 80% of the supply it
+    is not a logic level and fails."""
     if vdd <= 0:
         raise ValueError(f"supply must be positive, got {vdd}")
+    if 0.2 * vdd < level < 0.8 * vdd:
+        raise ValueError(f"output at {level:.3f} V is not a logic level at {vdd} V")
+    return int(level > 0.5 * vdd)
+
+
+def code_from_levels(levels, vdd):
+    """Output bits as voltages, MSB first, each judged against half the supply."""
+    if len(levels) != BITS:
+        raise ValueError(f"expected {BITS} bits, got {len(levels)}")
     code = 0
     for level in levels:
-        if 0.2 * vdd < level < 0.8 * vdd:
-            raise ValueError(f"bit at {level:.3f} V is not a logic level at {vdd} V")
-        code = (code << 1) | (level > 0.5 * vdd)
+        code = (code << 1) | logic_level(level, vdd)
     return code

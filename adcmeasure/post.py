@@ -4,7 +4,7 @@ print figures as 'name = value'. A missing or garbled file exits non-zero."""
 import os
 import sys
 
-from . import codes, records, settling, spectrum
+from . import codes, records, settling, spectrum, thresholds
 
 
 def _run_dir():
@@ -27,8 +27,11 @@ BIT_NAMES = [f"d{bit}" for bit in range(codes.BITS - 1, -1, -1)]
 
 
 def converter(folder):
-    """converter.txt: vin_lsb, vdd and the output bits d9 to d0 as volts."""
-    pairs = records.read_pairs(os.path.join(folder, "converter.txt"), ["vin_lsb", "vdd"] + BIT_NAMES)
+    """converter.txt: vin_lsb, vdd, the valid level and the output bits d9 to d0
+    as volts, all read at one instant."""
+    pairs = records.read_pairs(os.path.join(folder, "converter.txt"), ["vin_lsb", "vdd", "valid"] + BIT_NAMES)
+    if not pairs["valid"] > 0.8 * pairs["vdd"]:
+        raise records.RecordError(f"valid is at {pairs['valid']:.3f} V where the code was read")
     code = codes.code_from_levels([pairs[name] for name in BIT_NAMES], pairs["vdd"])
     print(f"code = {code}")
     print(f"code_error_lsb = {codes.code_error_lsb(code, pairs['vin_lsb']):.3f}")
@@ -46,7 +49,24 @@ def mdac_settle(folder):
     print(f"gain_160ns = {settling.interstage_gain(r['v0_a'], r['v1_a_short'], r['v0_b'], r['v1_b_short']):.6f}")
 
 
-STEPS = {"sampler": sampler, "converter": converter, "mdac_settle": mdac_settle}
+def threshold_core(folder):
+    """decisions.txt: a row a held residue, with its kind (+1 near +Vref/4, -1 near
+    -Vref/4), the differential residue before the strobe, both comparator outputs
+    after it and the supply, in volts."""
+    rows = records.read_table(os.path.join(folder, "decisions.txt"), 5)
+    found = {}
+    for kind, name, target in ((1, "hi", 0.15), (-1, "lo", -0.15)):
+        picked = [row for row in rows if row[0] == kind]
+        column = 2 if kind > 0 else 3
+        decisions = [codes.logic_level(row[column], row[4]) for row in picked]
+        found[name] = 1000.0 * thresholds.threshold([row[1] for row in picked], decisions)
+        print(f"threshold_{name}_mv = {found[name]:.2f}")
+    error = max(abs(found["hi"] - 150.0), abs(found["lo"] + 150.0))
+    print(f"threshold_error_mv = {error:.2f}")
+
+
+STEPS = {"sampler": sampler, "converter": converter, "mdac_settle": mdac_settle,
+         "threshold_core": threshold_core}
 
 
 def main(argv):

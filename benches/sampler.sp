@@ -9,12 +9,13 @@ sampler: bootstrapped input switches and set A, 64 conversions of a full-scale s
 .param fin={250e3*31/64}
 .csparam half_clock={half_clock} conversion={conversion} power_up={power_up}
 
-* supplies and references
-Vdd vdd 0 {vdd}
+* supplies and references, ramped up from zero, so the run needs no operating point
+.param t_ramp=50n
+Vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
 Vss vss 0 0
-Vrefp_source vrefp_source 0 0.9
+Vrefp_source vrefp_source 0 pwl(0 0 {t_ramp} 0.9)
 Rrefp vrefp_source vrefp 10
-Vrefn_source vrefn_source 0 0.3
+Vrefn_source vrefn_source 0 pwl(0 0 {t_ramp} 0.3)
 Rrefn vrefn_source vrefn 10
 
 * input, full scale on each side, through the multiplexer output impedance
@@ -80,7 +81,7 @@ Rsum_n vrefn_source sumn 10k
 .control
 * The step is bounded only loosely, because the PWL corners already force breakpoints
 * at every phase edge and the sine needs nothing finer than 10 ns.
-tran 1n 257.28u 0 10n
+tran 1n 257.28u 0 10n uic
 
 * held charge of set A as a voltage
 * The three signal plates are weighted by their capacitance, so the sample is the

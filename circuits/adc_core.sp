@@ -54,6 +54,15 @@ Xcaps vss sa_p ca1_p ca2_p fa_p sa_n ca1_n ca2_n fa_n
 Xcomp_hi vdd vss outp outn vth_hi vth_lo strobe comp_hi comp_hi_b comparator
 Xcomp_lo vdd vss outp outn vth_lo vth_hi strobe comp_lo comp_lo_b comparator
 
+* supply decoupling
+* The strobe and the phase drivers draw their edge currents from here rather than
+* through the supply pin, which keeps vdd within a few mV at every edge. Without it
+* ngspice stopped at strobe edges with the step too small on vdd.
+XCdec1 vdd vss cap_cmim w=40u l=40u
+XCdec2 vdd vss cap_cmim w=40u l=40u
+XCdec3 vdd vss cap_cmim w=40u l=40u
+XCdec4 vdd vss cap_cmim w=40u l=40u
+
 * wire loads toward the sequencer and along the residue bus
 Xw_comp_hi comp_hi vss cparasitic c=8f
 Xw_comp_lo comp_lo vss cparasitic c=8f

@@ -110,7 +110,110 @@ and the Python tests.
        so routing capacitance or an LVS mismatch in the capacitor array would not stop a
        release.
      - S
-     - Not built yet. The OTA, CMFB and capacitor array get configurations of kind
-       analog, with the loop-gain, phase-margin and settling rows at the same limits,
-       once they are drawn.
-     - Listed in signoff/pending.
+     - The OTA, the CMFB and the capacitor array are drawn, and the configuration of
+       kind models simulates their extracted netlists. Each also has a configuration
+       of kind analog with its locked row, DRC and LVS.
+     - signoff/ota.toml, signoff/cmfb.toml and signoff/mdac_caps.toml, run whole in CI.
+
+Review of the first transistor build
+------------------------------------
+
+Each case below was found in a reading of the first transistor build and checked by
+simulation or by reading the RTL and decks. The row numbers continue those above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 4 30 24
+
+   * - #
+     - Failing case
+     - Sev
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 15
+     - A residue switch opened on the same clock edge as the comparator strobe. Its
+       bootstrap grounds the boost capacitor's bottom plate while the gate is still
+       boosted, so the residue bus dipped 70 to 80 mV in common mode, and lost about
+       4% of its difference, while the comparators integrated.
+     - S
+     - Every residue switch (a_res_s, a_res_f, b_res_s) now changes at least one
+       half-clock away from either strobe edge. a_res_s and a_res_f moved to the rising
+       edge and b_res_s to the falling one, so each still comes from a flop of one edge
+       type. The bootstrap's release order is unchanged (see the note on the bootstrap
+       turn-off), because isolating the boosted top plate before grounding the bottom
+       one puts the full boosted voltage across one gate oxide.
+     - Icarus testbench: no residue switch within a half-clock of a strobe edge. Project
+       row comparator_threshold_core (threshold_core bench): both thresholds measured
+       inside the core on held residues, with the real bootstraps and residue drive, at
+       every corner. The isolated comparator bench keeps the locked mismatch row.
+   * - 16
+     - The converter read the first conversion, which at the slow speed is the
+       invalid one after the speed change, so no row judged a conversion in steady
+       state.
+     - S
+     - The d_cosim wrapper carries valid and track out on a second output port (the
+       Icarus bridge stalls only on a port wider than 32 bits). The converter deck runs
+       to the start of the third conversion and reads the code of the second one where
+       valid is high. A run with no valid there voids itself, and the post step fails a
+       code read with valid low.
+     - converter rows as locked, on the second conversion. tests/test_post.py: a code
+       with valid low, and one with valid missing, fail.
+   * - 17
+     - The OTA ran open loop through the power-up wait, so an offset railed one output,
+       and the CMFB's own operating point was read by no bench.
+     - S
+     - After four clocks of the wait set A's Cs halves, charged at the d = 0 DAC levels
+       with their summing plates on vrefn, close around the OTA. The outputs sit at vcm
+       with no difference through the rest of the wait, and set B leaves vrefn while
+       that loop still holds, so it enters track with a known charge.
+     - Icarus testbench: the summing node is never pinned after the first clocks of the
+       wait and some set closes the loop. Project rows common_mode_first_conversion
+       (every corner) and common_mode_first_conversion_mismatch (1.08 V, three fixed-seed
+       samples): output common mode at the end of the first conversion.
+   * - 18
+     - cmfb_force reached its figure through four 1 MOhm bench resistors that the IP does
+       not have.
+     - M
+     - The bench starts from the wait state, with the summing nodes held on vrefn by set
+       B's own summing-plate switches.
+     - cmfb_forced_start, limit unchanged.
+   * - 19
+     - The oxide row covered the input bootstraps only, while a residue switch that
+       closes onto a Cs plate left at a DAC level sees its boosted gate against that
+       plate.
+     - S
+     - The converter deck takes the largest gate-to-terminal voltage of every device of
+       all eight bootstrap cells, and of every bootstrapped pass device against its
+       plate, over the second conversion and the turn-off that ends it.
+     - bootstrap_oxide on the converter at every corner and input.
+   * - 20
+     - The OTA's first-stage common-mode loop and the CMFB start-up amplifier loop had
+       no stability figure.
+     - S
+     - Loop-gain benches for both, with the loop's sign checked first.
+     - Project rows ota_cm_phase_margin (ota_cm_ac) and cmfb_init_phase_margin
+       (cmfb_init_ac), both speeds, every corner.
+   * - 21
+     - The track configuration of ota_unity_ac pinned the summing nodes at 0.3 V where
+       the converter shows 0.44 V.
+     - M
+     - The track configuration sets the summing nodes at the converter's level.
+     - ota_unity_ac, track.
+   * - 22
+     - The AC benches set bootstrapped gates at 0.6 V + VDD, more than a cell gives, and
+       the sampler's operating point converged only through ngspice's transient
+       fallback.
+     - M
+     - Gate levels follow the cell's measured gate-source voltage, and the sampler
+       starts from zero with its supplies ramped up (uic), so it needs no operating
+       point.
+     - ota_ac, ota_unity_ac, cmfb_ac, sampler.
+   * - 23
+     - A second conversion stopped at ff_hot with "timestep too small" a few ns after a
+       clock edge.
+     - S
+     - The core's supply node had only device capacitance behind the bench's 1 Ohm
+       source, so every strobe and driver edge drove a node of a few ps. adc_core now
+       carries 10 pF of MIM decoupling (see the note on the supply node).
+     - converter rows at every corner on the second conversion; threshold_core at every
+       corner.

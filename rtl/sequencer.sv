@@ -3,8 +3,10 @@
 // in which the two capacitor sets take turns amplifying and sampling. Because a
 // slot is an odd number of half-clocks, each phase is placed so that it only ever
 // changes on one kind of clock edge, and comes straight from a flop of that edge.
-// The ten redundant decisions are added into dout at the start of the next
-// conversion, with valid high for one clock.
+// The power-up wait runs on the same grid at negative half-clocks, with the OTA
+// closed around set A's Cs after its first four clocks. The ten redundant
+// decisions are added into dout at the start of the next conversion, with valid
+// high for one clock.
 
 `timescale 1ns/1ps
 
@@ -54,6 +56,7 @@ module sequencer (
   localparam int SLOT_LEN   = 11;
   localparam int WAIT_CLKS  = 32;
   localparam int INIT_CLKS  = 42;
+  localparam int WAIT_LOOP  = 8 - 2 * WAIT_CLKS;
 
 
   // Phase vector, one bit a phase
@@ -103,20 +106,29 @@ module sequencer (
       dec_lo[2*i+2] = even_lo[i];
     end
 
-  // Level of every phase during the half-clock that starts at h
+  // Level of every phase during the half-clock that starts at h. The power-up
+  // wait is h = -64 to -1, and h = 0 starts the first conversion.
   function automatic phases_t phases_at(input int h, input logic [10:1] hi,
-                                        input logic [10:1] lo, input logic on);
+                                        input logic [10:1] lo);
     phases_t p;
     int      slot, s;
     logic    d_hi, d_lo;
 
     p = '0;
-    if (!on) begin
-      // Power-up wait: every bootstrap is off so its capacitor charges, and set B
-      // holds the summing node at vrefn while the CMFB initialises.
-      p.a_ref   = 1'b1;
-      p.b_sum   = 1'b1;
-      p.b_ref   = 1'b1;
+    if (h < 0) begin
+      // Under reset and for four clocks every bootstrap is off so its capacitor
+      // charges, set B pins the summing node on vrefn and set A's Cs halves take
+      // the d = 0 DAC charge. Then set A's Cs close around the OTA, which holds
+      // its outputs at vcm with no difference instead of railing on its offset.
+      // Set B leaves vrefn while that loop still holds, so it enters track with
+      // a known charge on its Cf.
+      p.a_ref   = (h < WAIT_LOOP) || (h >= -2);
+      p.b_sum   = (h < WAIT_LOOP) || (h >= -4);
+      p.b_ref   = (h < -5);
+      p.a_d1p   = (h < WAIT_LOOP + 1);
+      p.a_d2n   = (h < WAIT_LOOP + 1);
+      p.a_res_s = (h >= WAIT_LOOP + 2) && (h < -4);
+      p.a_sum   = (h >= WAIT_LOOP + 3) && (h < -3);
       p.cm_p1   = 1'b1;
       return p;
     end
@@ -130,12 +142,15 @@ module sequencer (
     end
 
     // track
+    // Every switch on the residue bus (a_res_s, a_res_f, b_res_s) changes at
+    // least one half-clock away from a strobe edge, because a bootstrap that
+    // turns off pulls the bus for a few ns while the comparators integrate.
     p.a_ref   = (h < TRACK_END - 2);
     p.a_in    = (h >= 1) && (h < TRACK_END - 1);
-    p.b_res_s = (h >= 2) && (h < TRACK_END + 10);
+    p.b_res_s = (h >= 3) && (h < TRACK_END + SLOT_LEN);
     p.b_sum   = (h < TRACK_END);
     p.track   = (h >= 2) && (h < TRACK_END);
-    p.a_res_f = (h >= TRACK_END + 1) && (h < HALVES - 1);
+    p.a_res_f = (h >= TRACK_END);
 
     // slot 10 strobe ends in the next conversion
     p.strobe_even = (h == 0);
@@ -154,9 +169,9 @@ module sequencer (
         p.a_sum   = (s >= 1);
         p.b_ref   = (s >= 1) && (s < 9);
         if (slot >= 3)
-          p.b_res_s = (s >= 2) && (s < 10);
+          p.b_res_s = (s >= 3);
         if (slot == 1)
-          p.a_res_s = (s >= 1);
+          p.a_res_s = 1'b1;
         else if (s >= 1) begin
           p.a_d1p = d_hi || d_lo;
           p.a_d1n = !(d_hi || d_lo);
@@ -168,7 +183,7 @@ module sequencer (
         // set B amplifies, set A samples
         p.b_sum   = (s >= 1);
         p.a_ref   = (s >= 1) && (s < 9);
-        p.a_res_s = (slot == 2) ? (s < 10) : ((s >= 2) && (s < 10));
+        p.a_res_s = (slot == 2) || (s >= 3);
         if (s >= 1) begin
           p.b_d1p = d_hi || d_lo;
           p.b_d1n = !(d_hi || d_lo);
@@ -208,7 +223,8 @@ module sequencer (
   logic       invalid_now, invalid_done;
   logic [5:0] init_count;
 
-  assign pos_next = phases_at(2 * int'(cycle_next), dec_hi, dec_lo, running);
+  assign pos_next = phases_at(running ? 2 * int'(cycle_next) : 2 * int'(wait_count) - 2 * WAIT_CLKS,
+                             dec_hi, dec_lo);
   assign change   = boundary && (slow_pipe[1] != bias_slow);
   assign first    = boundary && !started;
 
@@ -229,8 +245,9 @@ module sequencer (
       valid        <= 1'b0;
       even_hi      <= '0;
       even_lo      <= '0;
-      {a_ref, b_sum, b_res_s, b_d1p, b_d1n, b_d2p, b_d2n} <= 7'b1100000;
-      {strobe_odd, cm_p1, track} <= 3'b010;
+      {a_ref, b_sum, a_res_s, a_res_f} <= 4'b1100;
+      {b_d1p, b_d1n, b_d2p, b_d2n}     <= 4'b0000;
+      {strobe_odd, cm_p1, track}       <= 3'b010;
     end else begin
       // power-up wait
       if (!running) begin
@@ -272,8 +289,9 @@ module sequencer (
       end
 
       a_ref      <= pos_next.a_ref;
+      a_res_s    <= pos_next.a_res_s;
+      a_res_f    <= pos_next.a_res_f;
       b_sum      <= pos_next.b_sum;
-      b_res_s    <= pos_next.b_res_s;
       b_d1p      <= pos_next.b_d1p;
       b_d1n      <= pos_next.b_d1n;
       b_d2p      <= pos_next.b_d2p;
@@ -284,18 +302,20 @@ module sequencer (
     end
   end
 
-  // negedge domain, which starts once the rising edge has counted the first cycle
+  // negedge domain, which follows the wait until the rising edge has counted the first cycle
   phases_t neg_next;
 
-  assign neg_next = phases_at(2 * int'(cycle) + 1, dec_hi, dec_lo, counting);
+  assign neg_next = phases_at(counting ? 2 * int'(cycle) + 1 : 2 * int'(wait_count) - 2 * WAIT_CLKS - 1,
+                             dec_hi, dec_lo);
 
   always_ff @(negedge clk or negedge rst_ok) begin
     if (!rst_ok) begin
       odd_hi <= '0;
       odd_lo <= '0;
-      {a_in, a_res_s, a_res_f, a_sum} <= 4'b0000;
-      {a_d1p, a_d1n, a_d2p, a_d2n}    <= 4'b0000;
-      {b_ref, strobe_even, cm_p2}     <= 3'b100;
+      {a_in, a_sum}                   <= 2'b00;
+      {a_d1p, a_d1n, a_d2p, a_d2n}    <= 4'b1001;
+      {b_ref, b_res_s}                <= 2'b10;
+      {strobe_even, cm_p2}            <= 2'b00;
     end else begin
       // decisions of odd slots, taken at their slot end
       for (int i = 0; i < 5; i++)
@@ -305,14 +325,13 @@ module sequencer (
         end
 
       a_in        <= neg_next.a_in;
-      a_res_s     <= neg_next.a_res_s;
-      a_res_f     <= neg_next.a_res_f;
       a_sum       <= neg_next.a_sum;
       a_d1p       <= neg_next.a_d1p;
       a_d1n       <= neg_next.a_d1n;
       a_d2p       <= neg_next.a_d2p;
       a_d2n       <= neg_next.a_d2n;
       b_ref       <= neg_next.b_ref;
+      b_res_s     <= neg_next.b_res_s;
       strobe_even <= neg_next.strobe_even;
       cm_p2       <= neg_next.cm_p2;
     end

@@ -1,11 +1,12 @@
-// One input and one output vector around the sequencer, for ngspice's d_cosim.
-// ivlng stalls on an output vector wider than 32 bits, so valid and track stay
-// inside and the converter deck reads dout at a fixed time.
+// The sequencer behind ngspice's d_cosim. ivlng stalls on an output port wider
+// than 32 bits, so the phases and dout leave on one port and valid and track on
+// a second one.
 `timescale 1ns/1ps
 
 module sequencer_cosim (
     input  logic [4:0]  in_bits,
-    output logic [31:0] out_bits
+    output logic [31:0] out_bits,
+    output logic [1:0]  status_bits
 );
 
   logic [31:0] core_bits;
@@ -15,6 +16,8 @@ module sequencer_cosim (
   for (genvar i = 0; i < 32; i++) begin : known
     assign out_bits[i] = (core_bits[i] === 1'b1);
   end
+
+  assign status_bits = {valid === 1'b1, track === 1'b1};
 
   sequencer core (
       .clk        (in_bits[4]),

@@ -2,16 +2,7 @@
 * needs .params vin_lsb, slow, tclk, t_release and t_mux
 .include circuits/adc_core.sp
 
-* supply, references and bias, each from its own source, ramped up from zero
-.param t_ramp=50n
-Vdd vdd_source 0 pwl(0 0 {t_ramp} {vdd})
-Rdd vdd_source vdd 1
-Vrefp vrefp_source 0 pwl(0 0 {t_ramp} 0.9)
-Rrefp vrefp_source vrefp 20
-Vrefn vrefn_source 0 pwl(0 0 {t_ramp} 0.3)
-Rrefn vrefn_source vrefn 20
-Ibias vdd_source ibias 10u
-Rbias_out vdd_source ibias 20meg
+.include benches/include/core_supplies.sp
 
 * input from the multiplexer, 1 kOhm a side, moving to the opposite full scale at t_mux
 .param lsb={1.2/1024}
@@ -39,7 +30,7 @@ Aseq [dclk drst dslow dhi dlo]
 + [q_a_in q_a_res_s q_a_res_f q_a_sum q_a_ref q_a_d1p q_a_d1n q_a_d2p q_a_d2n
 + q_b_res_s q_b_sum q_b_ref q_b_d1p q_b_d1n q_b_d2p q_b_d2n
 + q_strobe_odd q_strobe_even q_cm_p1 q_cm_p2 q_cm_init q_bias_slow
-+ q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0] sequencer
++ q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 q_valid q_track] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer"]
 
 * sequencer outputs, as its output stage drives them
@@ -49,7 +40,8 @@ Aout [q_a_in q_a_res_s q_a_res_f q_a_sum q_a_ref q_a_d1p q_a_d1n q_a_d2p q_a_d2n
 + [s_a_in s_a_res_s s_a_res_f s_a_sum s_a_ref s_a_d1p s_a_d1n s_a_d2p s_a_d2n
 + s_b_res_s s_b_sum s_b_ref s_b_d1p s_b_d1n s_b_d2p s_b_d2n
 + s_strobe_odd s_strobe_even s_cm_p1 s_cm_p2 s_cm_init s_bias_slow] to_analog
-Abits [q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0] [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] to_analog
+Abits [q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 q_valid q_track]
++ [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid track] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
 
 Xcore vdd 0 vinp vinn vrefp vrefn ibias

@@ -103,25 +103,52 @@ module sequencer_tb;
     end
   end
 
+  // no switch on the residue bus within a half-clock of a strobe edge
+  realtime strobe_moved = -1e9, bus_moved = -1e9;
+
+  always @(strobe_odd or strobe_even) begin
+    strobe_moved = $realtime;
+    if (checking && $realtime - bus_moved < half_ns)
+      fail("strobe edge less than a half-clock after a residue switch");
+  end
+
+  always @(a_res_s or a_res_f or b_res_s) begin
+    bus_moved = $realtime;
+    if (checking && $realtime - strobe_moved < half_ns)
+      fail("residue switch less than a half-clock after a strobe edge");
+  end
+
+  // After four clocks of the wait the OTA stays in closed loop: the summing node
+  // is never pinned on vrefn again, and some set's summing plates are on it.
+  logic waiting;
+  always @(negedge clk) waiting <= rst_n && dut.rst_ok && (dut.running || dut.wait_count > 5);
+
+  always @* begin
+    if (waiting && rst_n) begin
+      if ((a_sum && a_ref) || (b_sum && b_ref)) fail("summing node pinned on vrefn after the first clocks of the wait");
+      if (!dut.running && a_sum && !a_res_s && !b_sum) fail("OTA open loop in the wait");
+    end
+  end
+
   // no refresh edge within 20 ns of a sampling instant
   always @(cm_p1 or cm_p2)
     if (checking && $realtime - last_sample <= half_ns)
       fail("CMFB refresh toggled within 20 ns of a sampling instant");
 
-  // each phase changes on one kind of clock edge only
+  // each phase changes on one kind of clock edge only, in the wait too
   function automatic logic [20:0] phase_vector();
     return {a_in, a_res_s, a_res_f, a_sum, a_ref, a_d1p, a_d1n, a_d2p, a_d2n,
             b_res_s, b_sum, b_ref, b_d1p, b_d1n, b_d2p, b_d2n,
             strobe_odd, strobe_even, cm_p1, cm_p2, track};
   endfunction
 
-  localparam logic [20:0] ON_RISING = 21'b000010000110111110101;
+  localparam logic [20:0] ON_RISING = 21'b011010000010111110101;
 
   logic [20:0] prior;
   always @(posedge clk or negedge clk) begin
     prior = phase_vector();
     #1;
-    if (checking) begin
+    if (rst_n && dut.rst_ok) begin
       if (clk && ((phase_vector() ^ prior) & ~ON_RISING) != 0)
         fail($sformatf("falling-edge phase changed on a rising edge: %b", (phase_vector() ^ prior)));
       if (!clk && ((phase_vector() ^ prior) & ON_RISING) != 0)
