@@ -29,25 +29,4 @@ XCs2b_n sb_n cb2_n cap_cmim w=8.11u l=8.11u
 XCfb1_n sb_n outn cap_cmim w=8.11u l=8.11u
 XCfb2_n sb_n outn cap_cmim w=8.11u l=8.11u
 
-* summing plates
-* top plates are shielded by their bottom plates, so only the strap to the switches counts
-Xw_sa_p sa_p vss cparasitic c=5f
-Xw_sa_n sa_n vss cparasitic c=5f
-Xw_sb_p sb_p vss cparasitic c=5f
-Xw_sb_n sb_n vss cparasitic c=5f
-
-* signal plates
-* bottom plate to substrate, about 2 fF per unit, plus the strap to the switch row
-Xw_ca1_p ca1_p vss cparasitic c=3f
-Xw_ca2_p ca2_p vss cparasitic c=3f
-Xw_fa_p fa_p vss cparasitic c=5f
-Xw_ca1_n ca1_n vss cparasitic c=3f
-Xw_ca2_n ca2_n vss cparasitic c=3f
-Xw_fa_n fa_n vss cparasitic c=5f
-Xw_cb1_p cb1_p vss cparasitic c=3f
-Xw_cb2_p cb2_p vss cparasitic c=3f
-Xw_cb1_n cb1_n vss cparasitic c=3f
-Xw_cb2_n cb2_n vss cparasitic c=3f
-Xw_fb_p outp vss cparasitic c=4f
-Xw_fb_n outn vss cparasitic c=4f
 .ends mdac_caps
