@@ -10,6 +10,14 @@ mdac_settle: residue settling in a 160 ns amplify, and the static interstage gai
 .csparam t_hold_end={t_hold_end} t_amp_short={c0 + 110*hc} t_amp_long={c0 + 110*hc + 840n}
 
 .include circuits/adc_core.sp
+.include circuits/bias.sp
+.include circuits/bootstrap.sp
+.include circuits/cmfb.sp
+.include circuits/comparator.sp
+.include circuits/mdac_switches.sp
+.include circuits/ota.sp
+.include circuits/phase_driver.sp
+.include circuits/ref_ladder.sp
 
 * supply, references, bias, ramped up from zero
 .param t_ramp=50n
