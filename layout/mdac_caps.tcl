@@ -23,7 +23,9 @@ proc unit_y {row} { return [expr {$row * $::pitch_y}] }
 proc centre_x {column} { return [expr {[unit_x $column] + $::plate / 2.0}] }
 proc centre_y {row} { return [expr {[unit_y $row] + $::plate / 2.0}] }
 
-# unit capacitor from the kit's generator
+# Unit capacitor from the kit's generator. Half Vmim coverage narrows the
+# TopMetal1 patch to 3.86 um, so neighbouring summing columns sit 6 um apart
+# instead of 2.2 um.
 set params [dict merge [sg13g2::cap_cmim_defaults] {w 8.11 l 8.11 ccov 50 doports 0}]
 set params [sg13g2::cap_cmim_check $params]
 load mdac_caps_unit -silent
@@ -98,9 +100,9 @@ for {set row 0} {$row < 6} {incr row} {
 pin vss m5 -3.0 [centre_y 2] -2.6 [centre_y 3]
 
 # Summing plates stay on TopMetal1 down the middle of their own column and
-# leave below the array on TopMetal2, above the dummy ring's top plates. The
-# TopVia2 sits in the gap under the Cf unit because the kit's unit is covered
-# by its Vmim array, which TopVia2 cannot share.
+# leave below the array on TopMetal2, above the dummy ring's top plates.
+# TopVia2 goes in the gap under the Cf unit, off the MIM, because Magic will
+# not stack it on the TopMetal1 of a Vmim array.
 foreach group $groups {
     lassign $group column tag sum cs1 cs2 cf
     set x [centre_x $column]

@@ -44,7 +44,7 @@ The unit is 8.11 um square (MIM), on a 9.31 um Metal5 bottom plate. Units are pl
 
 The nets keep to their own layers:
 
-- Summing plates run on a 2 um TopMetal1 strap down the middle of their column. Below the Cf unit the strap steps up through TopVia2 and leaves the array on TopMetal2, above the dummy row. TopVia2 is placed in the gap because it cannot share the TopMetal1 of a Vmim array.
+- Summing plates run on a 2 um TopMetal1 strap down the middle of their column. Below the Cf unit the strap steps up through TopVia2 and leaves the array on TopMetal2, above the dummy row. TopVia2 is placed in the gap, off the MIM, because Magic will not stack it on the TopMetal1 of a Vmim array.
 - Signal plates drop to Metal4 through a Metal5 tab above each plate and leave at the top of the array, under the core units and the top dummy row. The two Cf units of a column share one riser.
 - The dummies have both plates on vss. Their bottom plates are merged into one Metal5 ring, their top plates are joined by a TopMetal1 ring, and six TopVia1 contacts tie the two rings together on the left edge. LVS drops them as shorted dummies.
 
@@ -98,10 +98,10 @@ The configuration signoff/mdac_caps.toml lists only mdac_caps, with its layout, 
 
 | Corner | settle_error_mv | gain_static | gain_160ns | Run time (s) |
 |---|---|---|---|---|
-| tt | 0.000 | 1.99957 | 1.99957 | 128 |
-| ss_cold | 0.002 | 1.99957 | 1.99957 | 118 |
+| tt | 0.000 | 1.99957 | 1.99957 | 111 |
+| ss_cold | 0.002 | 1.99957 | 1.99957 | 117 |
 | ss_hot | 0.006 | 1.99896 | 1.99894 | 106 |
-| ff_hot | 0.001 | 1.99908 | 1.99908 | 101 |
+| ff_hot | 0.001 | 1.99908 | 1.99908 | 110 |
 
 These come from `signoff run signoff/mdac_caps.toml` (extracted capacitor array, every other block from its schematic). The limit is 0.6 mV at every corner. The deck writes the residues to six digits (1 uV), so a settling error below that reads as zero. The converter's configuration with the array's layout added (`[[cell]]` mdac_caps, parasitics "c") gave the same 0.006 mV and 1.99896 at ss_hot in `signoff sim signoff/sensorcyclicadc.toml mdac_settle --corner ss_hot`.
 
