@@ -40,7 +40,7 @@ The array is drawn by layout/mdac_caps.tcl from the PDK's cap_cmim generator. It
 
 The sets alternate across the columns. A summing plate therefore never faces its own partner of the other side, whose coupling would count twice against the differential feedback factor. While set A amplifies, set B's summing plates sit on vrefn or hold their charge, so the 1.35 fF between neighbouring columns acts as a load to ground.
 
-The unit is 8.11 um square (MIM), on a 9.31 um Metal5 bottom plate. Units are placed on a 9.91 um pitch across and 11.31 um up. The larger vertical gap leaves room for the Via4 tabs, because Via4 must stay 0.81 um away from the MIM and the Metal5 plate reaches only 0.6 um past it. The generator's Vmim coverage is set to 50 % (ccov 50), which leaves a TopMetal1 patch 3.86 um wide in the middle of each unit. With the full patch, adjacent columns faced each other at 2.2 um and each summing node carried 11.6 fF instead of 7.3 fF (see doc/notes).
+The unit is 8.11 um square (MIM), on a 9.31 um Metal5 bottom plate. Units are placed on a 9.91 um pitch across and 11.31 um up. The larger vertical gap leaves room for the Via4 tabs, because Via4 must stay 0.81 um away from the MIM and the Metal5 plate reaches only 0.6 um past it. The generator's Vmim coverage is set to 50 % (ccov 50), which leaves a TopMetal1 patch 3.86 um wide in the middle of each unit. With the full patch, adjacent columns faced each other at 2.2 um and each summing node carried 11.6 fF instead of 7.3 fF (see the design note "Dummy top plates left floating after the Vmim patch was narrowed").
 
 The nets keep to their own layers:
 
@@ -54,7 +54,7 @@ The picture is made by `$PYTHON_EXE doc/plots/plot_layout.py build/layout/mdac_c
 
 ### Ports
 
-Coordinates are the pin centres in the cell, whose origin is the lower left corner of the bottom left dummy plate. The cell extends 3 um beyond the plates to the left and below.
+Coordinates are the pin centres in the cell, whose origin is the lower left corner of the bottom left dummy plate. The cell extends 3 um beyond the plates on the left, at the bottom and at the top.
 
 | Port | Layer | Edge | x (um) |
 |---|---|---|---|
@@ -98,12 +98,12 @@ The configuration signoff/mdac_caps.toml lists only mdac_caps, with its layout, 
 
 | Corner | settle_error_mv | gain_static | gain_160ns | Run time (s) |
 |---|---|---|---|---|
-| tt | 0.000 | 1.99957 | 1.99957 | 111 |
-| ss_cold | 0.002 | 1.99957 | 1.99957 | 117 |
-| ss_hot | 0.006 | 1.99896 | 1.99894 | 106 |
-| ff_hot | 0.001 | 1.99908 | 1.99908 | 110 |
+| tt | 0.000 | 1.99957 | 1.99957 | 98 |
+| ss_cold | 0.002 | 1.99957 | 1.99957 | 107 |
+| ss_hot | 0.006 | 1.99896 | 1.99894 | 98 |
+| ff_hot | 0.001 | 1.99908 | 1.99908 | 100 |
 
-These come from `signoff run signoff/mdac_caps.toml` (extracted capacitor array, every other block from its schematic). The limit is 0.6 mV at every corner. The deck writes the residues to six digits (1 uV), so a settling error below that reads as zero. The converter's configuration with the array's layout added (`[[cell]]` mdac_caps, parasitics "c") gave the same 0.006 mV and 1.99896 at ss_hot in `signoff sim signoff/sensorcyclicadc.toml mdac_settle --corner ss_hot`.
+These come from `signoff run signoff/mdac_caps.toml` on commit 7e197c6 (extracted capacitor array, every other block from its schematic), which took 3.5 minutes with two runs at a time. Two earlier runs of the same layout gave the same figures, with run times of 101 to 128 s. The limit is 0.6 mV at every corner. The deck writes the residues to six digits (1 uV), so a settling error below that reads as zero. The converter's configuration with the array's layout added (`[[cell]]` mdac_caps, parasitics "c") gave the same 0.006 mV and 1.99896 at ss_hot in `signoff sim signoff/sensorcyclicadc.toml mdac_settle --corner ss_hot`.
 
 ## Sampling
 
