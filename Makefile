@@ -10,7 +10,7 @@ RTL      := rtl/sequencer.sv
 COSIM    := $(BUILD)/rtl/sequencer
 TB       := $(BUILD)/rtl/sequencer_tb
 
-.PHONY: all setup rtl layout pytest sequencer-test signoff test convert clean
+.PHONY: all setup rtl layout pytest sequencer-test signoff test convert crossings clean
 
 all: rtl layout
 
@@ -46,14 +46,23 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, the converter's first; each runs whole even
+# when one before it fails
+CONFIGS  := $(CONFIG) $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: rtl layout
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest sequencer-test signoff
 
 # one DC input on the transistor converter at one corner
 convert: setup rtl
 	signoff sim $(CONFIG) converter --corner $(CORNER) --samples 0 --at slow=0 --at vin_lsb=$(VIN_LSB)
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: setup layout
+	-signoff run crossings/crossings.toml --only spec
+	$(PYTHON) crossings/report.py crossings/crossings.toml $(BUILD)/signoff/crossings/spec/values.csv doc/crossings.md
 
 clean:
 	rm -rf $(BUILD)

@@ -18,10 +18,15 @@ XMbottom bottom on_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 XMcharge top vg vdd top sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * boost while on
-* bottom to vs, 1 um for a bottom plate that follows vs within a few ns
-XMinput vs vg bottom vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* top to vg, 1 um so vg rises in about 1 ns
-XMlink vg link_gate top top sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The boost is slowed on purpose. A pass device that closes onto a Cs plate left
+* at a DAC level must pull the plate to vs before its gate reaches vs + VDD, or its
+* gate oxide sees up to 1.7 V at ff, 1.32 V. Weak as drawn, gate to plate stays
+* below the settled Vgs and the plate settles to 1.5 mV in 5 to 7 ns.
+* bottom to vs, weak and long, so bottom follows vs in a few ns and pulls less on
+* vs when the cell turns off
+XMinput vs vg bottom vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* top to vg
+XMlink vg link_gate top top sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * gate of the link device
 * Pulled to bottom rather than vss, so its gate oxide carries vdd and never vs + vdd.
