@@ -13,21 +13,25 @@ Rvinp vin_s vinp 100
 Rvinn vin_s vinn 100
 Ibias vdd ibias 10u
 
-* Phases of the power-up wait, 1 ns edges. cm_init is high for 32 clocks, and the first
-* refresh comes in slot 2 of the first conversion, after the measurement.
+* Phases of the power-up wait, 1 ns edges. Set B ties the summing nodes to vrefn, set A
+* holds its summing plates on vrefn and its Cs halves on the DAC at d = 0, and every
+* bootstrapped switch is open with its gate at vss. cm_init is high for 32 clocks, and
+* the first refresh comes in slot 2 of the first conversion, after the measurement.
 Vinit s_cm_init_s 0 pwl(0 {vdd} {1.28u*scale} {vdd} {1.28u*scale+1n} 0)
 Rcm_init s_cm_init_s s_cm_init 100
 Vhi hi_s 0 {vdd}
-Ra_in hi_s s_a_in 100
 Ra_ref hi_s s_a_ref 100
-Rb_res_s hi_s s_b_res_s 100
+Ra_d1p hi_s s_a_d1p 100
+Ra_d2n hi_s s_a_d2n 100
 Rb_sum hi_s s_b_sum 100
+Rb_ref hi_s s_b_ref 100
+Rcm_p1 hi_s s_cm_p1 100
 Vslow slow_s 0 {slow*vdd}
 Rbias_slow slow_s s_bias_slow 100
 Xdrv vdd 0
-+ s_a_in 0 0 0 s_a_ref 0 0 0
-+ 0 s_b_res_s s_b_sum 0 0 0 0 0
-+ 0 0 0 0 s_cm_init s_bias_slow
++ 0 0 0 0 s_a_ref s_a_d1p 0 0
++ s_a_d2n 0 s_b_sum s_b_ref 0 0 0 0
++ 0 0 s_cm_p1 0 s_cm_init s_bias_slow
 + a_in a_in_b a_res_s a_res_s_b a_res_f a_res_f_b a_sum a_sum_b
 + a_ref a_ref_b a_d1p a_d1p_b a_d1n a_d1n_b a_d2p a_d2p_b
 + a_d2n a_d2n_b b_res_s b_res_s_b b_sum b_sum_b b_ref b_ref_b
@@ -35,18 +39,14 @@ Xdrv vdd 0
 + strobe strobe_b cm_p1 cm_p1_b cm_p2 cm_p2_b cm_init cm_init_b
 + bias_slow bias_slow_b phase_driver
 
-* bootstrapped gates of the closed switches, held at the passed level plus VDD
-Vg_in g_in 0 {0.6+vdd}
-Vg_rbs g_rbs 0 {0.6+vdd}
-
 * shared bias, references and ladder
 Xbias vdd 0 ibias bias_slow bias_slow_b vbp vcp vcn vrz bias
 Xladder vrefp vrefn vth_hi vcm vth_lo 0 ref_ladder
 
-* start near 0 V, MDAC in track with set B on the summing node
+* start near 0 V
 Xsw_low vdd 0 vinp vinn outp_low outn_low sump_low sumn_low vrefp vrefn
 + sa_p_low ca1_p_low ca2_p_low fa_p_low sa_n_low ca1_n_low ca2_n_low fa_n_low sb_p_low cb1_p_low cb2_p_low sb_n_low cb1_n_low cb2_n_low
-+ g_in g_in 0 0 0 0 g_rbs g_rbs
++ 0 0 0 0 0 0 0 0
 + a_in a_in_b a_res_s a_res_s_b a_res_f a_res_f_b b_res_s b_res_s_b
 + a_sum a_sum_b a_ref a_ref_b b_sum b_sum_b b_ref b_ref_b
 + a_d1p a_d1p_b a_d1n a_d1n_b a_d2p a_d2p_b a_d2n a_d2n_b
@@ -59,15 +59,11 @@ Xcomp_hi_low vdd 0 outp_low outn_low vth_hi vth_lo strobe q_hi_low qb_hi_low com
 Xcomp_lo_low vdd 0 outp_low outn_low vth_lo vth_hi strobe q_lo_low qb_lo_low comparator
 Xota_low vdd 0 sumn_low sump_low outp_low outn_low vbp vcp vcn vrz ctl_low vpref_low ota
 Xcmfb_low vdd 0 outp_low outn_low vcm ctl_low vpref_low ibias cm_p1 cm_p1_b cm_p2 cm_p2_b cm_init cm_init_b cmfb
-* Instrumentation. The summing nodes float in track, so a railed output would carry them
-* out of the input range. 1 MOhm to vrefn (0.5 us) keeps them there, so the run tests the CMFB.
-Rsum_p_low sump_low vrefn 1meg
-Rsum_n_low sumn_low vrefn 1meg
 
 * start near VDD, same loop
 Xsw_high vdd 0 vinp vinn outp_high outn_high sump_high sumn_high vrefp vrefn
 + sa_p_high ca1_p_high ca2_p_high fa_p_high sa_n_high ca1_n_high ca2_n_high fa_n_high sb_p_high cb1_p_high cb2_p_high sb_n_high cb1_n_high cb2_n_high
-+ g_in g_in 0 0 0 0 g_rbs g_rbs
++ 0 0 0 0 0 0 0 0
 + a_in a_in_b a_res_s a_res_s_b a_res_f a_res_f_b b_res_s b_res_s_b
 + a_sum a_sum_b a_ref a_ref_b b_sum b_sum_b b_ref b_ref_b
 + a_d1p a_d1p_b a_d1n a_d1n_b a_d2p a_d2p_b a_d2n a_d2n_b
@@ -80,8 +76,6 @@ Xcomp_hi_high vdd 0 outp_high outn_high vth_hi vth_lo strobe q_hi_high qb_hi_hig
 Xcomp_lo_high vdd 0 outp_high outn_high vth_lo vth_hi strobe q_lo_high qb_lo_high comparator
 Xota_high vdd 0 sumn_high sump_high outp_high outn_high vbp vcp vcn vrz ctl_high vpref_high ota
 Xcmfb_high vdd 0 outp_high outn_high vcm ctl_high vpref_high ibias cm_p1 cm_p1_b cm_p2 cm_p2_b cm_init cm_init_b cmfb
-Rsum_p_high sump_high vrefn 1meg
-Rsum_n_high sumn_high vrefn 1meg
 
 * Outputs forced for the operating point and released at t = 0
 .ic v(outp_low)=0.05 v(outn_low)=0.05 v(outp_high)={vdd-0.05} v(outn_high)={vdd-0.05}
