@@ -30,16 +30,18 @@ XMibn rbn cm_init_b vpref vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p p
 
 * Start-up amplifier. It holds the output common mode at vcm while cm_init is high, so the sense
 * capacitors leave init with the charge of the settled loop. The refresh alone would need many slots.
-XMa1 da outp dt vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long for low gm, so the init loop needs no compensation
-XMa2 da outn dt vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long for low gm, so the init loop needs no compensation
-XMa3 ctl vcm dt vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long for low gm, so the init loop needs no compensation
-XMa4 ctl vcm dt vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long for low gm, so the init loop needs no compensation
+XMa1 da outp dt vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long for matching at a low tail current
+XMa2 da outn dt vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long for matching at a low tail current
+XMa3 ctl vcm dt vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long for matching at a low tail current
+XMa4 ctl vcm dt vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long for matching at a low tail current
 XMa5 da da vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror load
 XMa6 ctl da vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror load
 XMa7 da cm_init vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds the mirror off after init
-XMab ta ibias ts vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one 1 uA bias unit
-XMac dt ibias ta vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ its cascode
-XMas ts cm_init vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail switch
+XMab ta ibias vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ a quarter of a bias unit, low gm keeps the init loop stable at the slow speed
+XMac tc ibias ta vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ its cascode
+* The tail switch sits above the cascode. At the bottom it let the tail nodes drain ctl
+* through Ma3 and Ma4 after the mirror was off, a step of some 15 mV in the common mode.
+XMas dt cm_init tc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail switch
 
 * wire loads
 XWctl ctl vss cparasitic c=5f
