@@ -43,12 +43,4 @@ XMac tc ibias ta vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u p
 * through Ma3 and Ma4 after the mirror was off, a step of some 15 mV in the common mode.
 XMas dt cm_init tc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ tail switch
 
-* wire loads
-XWctl ctl vss cparasitic c=5f
-XWrap rap vss cparasitic c=2f
-XWran ran vss cparasitic c=2f
-XWrbp rbp vss cparasitic c=2f
-XWrbn rbn vss cparasitic c=2f
-XWda da vss cparasitic c=2f
-XWdt dt vss cparasitic c=2f
 .ends cmfb
