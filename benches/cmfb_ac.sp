@@ -2,6 +2,15 @@ common-mode loop through the switched-capacitor CMFB, MDAC in the amplify phase
 .param slow=0
 .param refresh=0
 
+* blocks around the CMFB, for configurations that list the CMFB alone
+.include circuits/phase_driver.sp
+.include circuits/mdac_switches.sp
+.include circuits/mdac_caps.sp
+.include circuits/ref_ladder.sp
+.include circuits/comparator.sp
+.include circuits/bias.sp
+.include circuits/ota.sp
+
 * supplies and references, each through a source impedance
 Vdd vdd 0 {vdd}
 Vrefp vrefp_s 0 0.9
