@@ -20,12 +20,12 @@ XMcharge top vg vdd top sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.6
 * boost while on
 * The boost is slowed on purpose. A pass device that closes onto a Cs plate left
 * at a DAC level must pull the plate to vs before its gate reaches vs + VDD, or its
-* gate oxide sees up to 1.7 V at ff, 1.32 V. Weak as drawn, gate to plate stays
-* below the settled Vgs and the plate settles to 1.5 mV in 5 to 7 ns.
-* bottom to vs, weak and long, so bottom follows vs in a few ns and pulls less on
-* vs when the cell turns off
-XMinput vs vg bottom vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* top to vg
+* gate oxide sees up to 1.7 V at ff, 1.32 V. As drawn, gate to plate stays near the
+* settled Vgs and the plate settles to 1.5 mV in 5 to 7 ns.
+* bottom to vs, long so bottom follows vs in a few ns, wide enough to hold bottom
+* on vs while the link shares the top plate's charge with vg
+XMinput vs vg bottom vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* top to vg, narrow so vg rises over about 1 ns
 XMlink vg link_gate top top sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * gate of the link device
