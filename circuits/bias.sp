@@ -23,12 +23,12 @@ XMs3 s3 bias_slow_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 
 * vcn replica
 XMpn vcn vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the vbp diode, 2 uA fast
-XMcn vcn vcn vss vss sg13_lv_nmos w=0.45u l=1u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u $ 9x the cascode density, 0.15 V across the loads
+XMcn vcn vcn vss vss sg13_lv_nmos w=0.35u l=1u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u $ 12x the cascode density, 0.17 V across the loads
 
 * vrz, o1 replica with the nulling drive on top
-XMpz vrz vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the vbp diode, 2 uA fast
-XMzb vrz vrz nz vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sets the triode drive of Rz
-XMza nz nz vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ one M6 finger, replica of o1
+XMpz vrz vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3/4 of the vbp diode, 3 uA fast, near the sense current
+XMzb vrz vrz nz vss sg13_lv_nmos w=1.25u l=1u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u $ sets the triode drive of Rz, same length as Rz
+XMza nz nz vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u $ one M6 finger, replica of o1
 
 * vcp, fixed 1 uA in rppd
 XMb4 n4 ibias s4 vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
@@ -36,7 +36,7 @@ XMc4 pc ibias n4 vss sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XMs4 s4 vdd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit switch, always on
 XMpc pc pc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ diode
 XMpc2 vcp pc vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1:1
-XRcp vcp vss vss rppd w=0.5u l=211u $ 110 kOhm, 0.11 V at 1 uA
+XRcp vcp vss vss rppd w=0.5u l=235u $ 122 kOhm, 0.13 V at 1 uA, balances the PMOS pair and cascode
 
 * wire loads on every bias net
 XWvbp vbp vss cparasitic c=10f

@@ -4,13 +4,14 @@
 * tail
 XMtail tail vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u $ 4x the bias diode, 16 uA fast
 
-* input pair, in its own well at the tail
-XM1p d1p inp tail tail sg13_lv_pmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u $ weak inversion at 8 uA, 43 fF of input
-XM1n d1n inn tail tail sg13_lv_pmos w=16u l=0.3u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u $ weak inversion at 8 uA, 43 fF of input
+* input pair, its well on vdd: the body effect lifts the tail node by about 40 mV and
+* widens the room for the four stacked devices
+XM1p d1p inp tail vdd sg13_lv_pmos w=12u l=0.3u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ moderate inversion at 8 uA, 17 fF of gate at tt
+XM1n d1n inn tail vdd sg13_lv_pmos w=12u l=0.3u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ moderate inversion at 8 uA, 17 fF of gate at tt
 
-* PMOS cascodes, same well
-XM2p o1p vcp d1p tail sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u $ low Vdsat under the pair
-XM2n o1n vcp d1n tail sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u $ low Vdsat under the pair
+* PMOS cascodes, same well on vdd
+XM2p o1p vcp d1p vdd sg13_lv_pmos w=28u l=0.5u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u $ wide for a low Vdsat under the pair
+XM2n o1n vcp d1n vdd sg13_lv_pmos w=28u l=0.5u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u $ wide for a low Vdsat under the pair
 
 * NMOS cascodes
 XM3p o1p vcn d3p vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u $ matched to the vcn replica
@@ -21,23 +22,23 @@ XM4p d3p vl vss vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.6u pd=3
 XM4n d3n vl vss vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u $ 4x the loop diode, long for rout
 
 * first-stage common-mode loop
-XMsp vpref o1p vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ one M6 finger, sets o1 at its Vgs
-XMsn vpref o1n vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ one M6 finger, sets o1 at its Vgs
+XMsp vpref o1p vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u $ one M6 finger, sets o1 at its Vgs
+XMsn vpref o1n vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u $ one M6 finger, sets o1 at its Vgs
 XMd vpref vpref vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u $ 1/4 of M7, replica gate level
 XMm vl vpref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.4 of the diode
 XMn vl vl vss vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u $ 1/4 of the loads
 
 * second stage
-XM6p outp o1p vss vss sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.6u pd=23u $ gm2 for p2 near 100 MHz at 25 uA
-XM6n outn o1n vss vss sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.6u pd=23u $ gm2 for p2 near 100 MHz at 25 uA
+XM6p outp o1p vss vss sg13_lv_nmos w=10u l=0.13u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u $ 1.25 um fingers, whose Vgs lifts o1 for the NMOS cascodes at ff_hot
+XM6n outn o1n vss vss sg13_lv_nmos w=10u l=0.13u ng=8 as=2.275p ad=1.9p ps=16.14u pd=13.04u $ 1.25 um fingers, whose Vgs lifts o1 for the NMOS cascodes at ff_hot
 XM7p outp ctl vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u $ 0.18 V of Vsd at 0.9 V out, 1.08 V
 XM7n outn ctl vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u $ 0.18 V of Vsd at 0.9 V out, 1.08 V
 
 * Miller compensation
-XRzp o1p vrz zp vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ triode, about 1/gm2
-XRzn o1n vrz zn vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ triode, about 1/gm2
-XCcp zp outp cap_cmim w=21.6u l=21.6u $ 0.7 pF, beta GBW above 10.6 MHz at ss, 85 C
-XCcn zn outn cap_cmim w=21.6u l=21.6u $ 0.7 pF, beta GBW above 10.6 MHz at ss, 85 C
+XRzp o1p vrz zp vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ triode, 1 to 5.5 times 1/gm2 over corners and speeds
+XRzn o1n vrz zn vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ triode, 1 to 5.5 times 1/gm2 over corners and speeds
+XCcp zp outp cap_cmim w=21u l=21u $ 0.66 pF, beta GBW above 10.6 MHz at ss, 85 C
+XCcn zn outn cap_cmim w=21u l=21u $ 0.66 pF, beta GBW above 10.6 MHz at ss, 85 C
 
 * wire loads
 XWtail tail vss cparasitic c=5f
