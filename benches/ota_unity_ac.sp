@@ -46,18 +46,20 @@ Xdrv vdd 0
 + strobe strobe_b cm_p1 cm_p1_b cm_p2 cm_p2_b cm_init cm_init_b
 + bias_slow bias_slow_b phase_driver
 
-* Bootstrapped gates held at the passed level plus VDD, which is what the bootstrap cells
-* give a closed switch. Open ones sit at vss.
-Vg_in g_in_s 0 {track*(0.6+vdd)}
+* Bootstrapped gates held at the passed level plus 0.96 VDD, the Vgs that a bootstrap cell
+* gives a closed switch after charge sharing (a transient of circuits/bootstrap.sp with its
+* pass devices: 0.956 to 0.966 VDD at 0.6 V, tt, ss_cold, ss_hot and ff_hot, see
+* doc/notes/bootstrap-closed-vgs.md). Open ones sit at vss.
+Vg_in g_in_s 0 {track*(0.6+0.96*vdd)}
 Rg_in_p g_in_s g_in_p 100
 Rg_in_n g_in_s g_in_n 100
-Vg_ras g_ras_s 0 {(1-track)*(0.6+vdd)}
+Vg_ras g_ras_s 0 {(1-track)*(0.6+0.96*vdd)}
 Rg_ras_p g_ras_s g_ras_p 100
 Rg_ras_n g_ras_s g_ras_n 100
-Vg_raf g_raf_s 0 {(1-track)*(0.6+vdd)}
+Vg_raf g_raf_s 0 {(1-track)*(0.6+0.96*vdd)}
 Rg_raf_p g_raf_s g_raf_p 100
 Rg_raf_n g_raf_s g_raf_n 100
-Vg_rbs g_rbs_s 0 {0.6+vdd}
+Vg_rbs g_rbs_s 0 {0.6+0.96*vdd}
 Rg_rbs_p g_rbs_s g_rbs_p 100
 Rg_rbs_n g_rbs_s g_rbs_n 100
 
@@ -97,8 +99,12 @@ Iinj_n 0 brk_n dc 0 ac 0
 
 * Instrumentation, open above a few Hz. The inductors give the floating summing nodes
 * their DC level, and the servo holds ctl where the settled refresh would put it.
-Lsum_p sump vrefn 1e12
-Lsum_n sumn vrefn 1e12
+* In hold the summing nodes sit at vrefn (0.3 V). In track they sit near 0.44 V, because
+* set B's Cs plates step from vrefn to the output common mode while its summing plates
+* share charge with the summing node (converter waveform at tt), so track uses that level.
+Vsumdc sumdc 0 {0.3+0.14*track}
+Lsum_p sump sumdc 1e12
+Lsum_n sumn sumdc 1e12
 Eservo servo 0 vol='v(vpref) + 0.5*tanh(20*((v(outp)+v(outn))/2 - v(vcm)))'
 Lservo servo ctl 1e12
 
