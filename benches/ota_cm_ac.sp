@@ -4,12 +4,14 @@ OTA first-stage common-mode loop: loop gain and phase margin in the MDAC amplify
 * Copy of circuits/ota.sp with the gates of the loads M4p and M4n taken out to the port
 * vl_ld, so that the first-stage common-mode loop can be broken between the load diode
 * (vl, driven by Mm) and the loads. Keep it equal to circuits/ota.sp in every other line.
+* The loop lies wholly inside the OTA, so no configuration's extracted OTA can be broken;
+* the copy carries the drawn OTA's wiring as loads instead.
 .subckt ota_cmbrk vdd vss inp inn outp outn vbp vcp vcn vrz ctl vpref vl vl_ld
 
 * tail
 XMtail tail vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u $ 4x the bias diode, 16 uA fast
 
-* input pair, its well on vdd: the body effect lifts the tail node by about 40 mV and
+* input pair, its well on vdd: the body effect lifts the tail node by 10 to 55 mV and
 * widens the room for the four stacked devices
 XM1p d1p inp tail vdd sg13_lv_pmos w=12u l=0.3u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ moderate inversion at 8 uA, 17 fF of gate at tt
 XM1n d1n inn tail vdd sg13_lv_pmos w=12u l=0.3u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u $ moderate inversion at 8 uA, 17 fF of gate at tt
@@ -40,23 +42,26 @@ XM7p outp ctl vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.6u pd
 XM7n outn ctl vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u $ 0.18 V of Vsd at 0.9 V out, 1.08 V
 
 * Miller compensation
-XRzp o1p vrz zp vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ triode, 1 to 5.5 times 1/gm2 over corners and speeds
-XRzn o1n vrz zn vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ triode, 1 to 5.5 times 1/gm2 over corners and speeds
-XCcp zp outp cap_cmim w=21u l=21u $ 0.66 pF, beta GBW above 10.6 MHz at ss, 85 C
-XCcn zn outn cap_cmim w=21u l=21u $ 0.66 pF, beta GBW above 10.6 MHz at ss, 85 C
+XRzp o1p vrz zp vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ triode, 1.1 to 5.6 times 1/gm2 over corners and speeds
+XRzn o1n vrz zn vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ triode, 1.1 to 5.6 times 1/gm2 over corners and speeds
+XCcp zp outp cap_cmim w=21.5u l=21.5u $ 0.70 pF, beta GBW above 10.6 MHz at ss, 85 C, with the drawn wiring
+XCcn zn outn cap_cmim w=21.5u l=21.5u $ 0.70 pF, beta GBW above 10.6 MHz at ss, 85 C, with the drawn wiring
 
-* wire loads
-XWtail tail vss cparasitic c=5f
-XWd1p d1p vss cparasitic c=3f
-XWd1n d1n vss cparasitic c=3f
-XWo1p o1p vss cparasitic c=5f
-XWo1n o1n vss cparasitic c=5f
-XWzp zp vss cparasitic c=3f
-XWzn zn vss cparasitic c=3f
-XWvpref vpref vss cparasitic c=3f
-XWvl vl vss cparasitic c=3f
-XWoutp outp vss cparasitic c=10f
-XWoutn outn vss cparasitic c=10f
+* wiring of the drawn OTA: each net's whole extracted capacitance (signoff extract, c only),
+* taken to vss. On vl it all stays on the diode side of the break.
+XWtail tail vss cparasitic c=28f
+XWd1p d1p vss cparasitic c=26f
+XWd1n d1n vss cparasitic c=29f
+XWo1p o1p vss cparasitic c=48f
+XWo1n o1n vss cparasitic c=49f
+XWd3p d3p vss cparasitic c=35f
+XWd3n d3n vss cparasitic c=37f
+XWzp zp vss cparasitic c=24f
+XWzn zn vss cparasitic c=25f
+XWvpref vpref vss cparasitic c=50f
+XWvl vl vss cparasitic c=88f
+XWoutp outp vss cparasitic c=75f
+XWoutn outn vss cparasitic c=78f
 .ends ota_cmbrk
 
 * supplies and references, each through a source impedance

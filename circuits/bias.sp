@@ -27,7 +27,7 @@ XMcn vcn vcn vss vss sg13_lv_nmos w=0.35u l=1u ng=1 as=0.119p ad=0.119p ps=1.38u
 
 * vrz, o1 replica with the nulling drive on top
 XMpz vrz vbp vdd vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3/4 of the vbp diode, 3 uA fast, near the sense current
-XMzb vrz vrz nz vss sg13_lv_nmos w=1.25u l=1u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u $ sets the triode drive of Rz, same length as Rz
+XMzb vrz vrz nz vss sg13_lv_nmos w=1.3u l=1u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u $ sets the triode drive of Rz, same length as Rz
 XMza nz nz vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u $ one M6 finger, replica of o1
 
 * vcp, fixed 1 uA in rppd

@@ -13,6 +13,6 @@ The PMOS cascodes are 28 um instead of 20 um for a slightly lower Vdsat. At ff_h
 
 ## Nulling resistor
 
-The triode nulling resistor was 0.5 um long and its drive diode in the bias block 1 um long. The shorter device has a threshold about 20 mV higher (the reverse short-channel effect of this process), and at ss_cold the vrz branch had so little room below vdd = 1.08 V that its PMOS source fell into triode and carried 1.6 uA instead of 2.2 uA. Both made the resistor too large at ss_cold and too small at ff_hot: its product with gm2 ran from 0.7 (ff_hot, slow) to 3.7 (ss_cold, fast), and to 4.4 with the narrower second stage. The resistor is now 1 um long like its diode (1.25 um wide, 0.5 um before), whose lower threshold lowers vrz by about 80 mV, and the vrz branch carries 3 uA at the fast speed, close to the sense device's current, so the replica's Vgs is closer to o1. The product now runs from 1.05 (ff_hot, slow) to 5.5 (ss_cold, fast). The hold margin at ff_hot and the slow speed is 63.3 degrees.
+The triode nulling resistor was 0.5 um long and its drive diode in the bias block 1 um long. The shorter device has a threshold about 20 mV higher (the reverse short-channel effect of this process), and at ss_cold the vrz branch had so little room below vdd = 1.08 V that its PMOS source fell into triode and carried 1.6 uA instead of 2.2 uA. Both made the resistor too large at ss_cold and too small at ff_hot: its product with gm2 ran from 0.7 (ff_hot, slow) to 3.7 (ss_cold, fast), and to 4.4 with the narrower second stage. The resistor is now 1 um long like its diode (1.3 um wide, 0.5 um before), whose lower threshold lowers vrz by about 80 mV, and the vrz branch carries 3 uA at the fast speed, close to the sense device's current, so the replica's Vgs is closer to o1. The product now runs from 1.07 (ff_hot, slow) to 5.6 (ss_cold, fast). The hold margin at ff_hot and the slow speed is 65.5 degrees on the schematic and 59.7 degrees with the drawn OTA extracted, with the Miller capacitors back at 0.70 pF (21.5 um) once the layout showed what its wiring takes.
 
-The upper end has a cliff: with the drive diode 1.5 um wide (product near 6.5 at ss_cold, fast) the zero falls so far below the crossover that the track loop crosses unity near 260 MHz, and the track margin at ss_cold falls from 125 to 70 degrees, then to 19 degrees at 2.2 um. The 1.25 um diode sits below that cliff by about 15% in width. The zero still follows gm2 only roughly: gm2 itself varies 1.8 times between ss_cold and ff_hot at the fast speed, because the sense devices' drains sit at vpref (0.58 V at ss_cold, 0.98 V at ff_hot) while the second stage's sit at 0.6 V, and drain-induced barrier lowering moves their current ratio from 8.2 to 5.8.
+The upper end has a cliff: with the drive diode 1.5 um wide (product near 6.5 at ss_cold, fast) the zero falls so far below the crossover that the track loop crosses unity near 260 MHz, and the track margin at ss_cold falls from 125 to 70 degrees, then to 19 degrees at 2.2 um. The 1.3 um diode sits below that cliff by about 13% in width (1.25 um while the schematic carried its estimated wire loads). The zero still follows gm2 only roughly: gm2 itself varies 1.8 times between ss_cold and ff_hot at the fast speed, because the sense devices' drains sit at vpref (0.58 V at ss_cold, 0.98 V at ff_hot) while the second stage's sit at 0.6 V, and drain-induced barrier lowering moves their current ratio from 8.2 to 5.8.
