@@ -1,6 +1,15 @@
 OTA loop gain and phase margin in the MDAC amplify phase
 .param slow=0
 
+* blocks around the OTA, for configurations that list the OTA alone
+.include circuits/phase_driver.sp
+.include circuits/mdac_switches.sp
+.include circuits/mdac_caps.sp
+.include circuits/ref_ladder.sp
+.include circuits/comparator.sp
+.include circuits/bias.sp
+.include circuits/cmfb.sp
+
 * supplies and references, each through a source impedance
 Vdd vdd 0 {vdd}
 Vrefp vrefp_s 0 0.9
