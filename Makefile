@@ -61,7 +61,7 @@ convert: setup rtl
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: setup layout
-	-signoff run crossings/crossings.toml --only spec
+	-signoff run crossings/crossings.toml --only spec -j 4
 	$(PYTHON) crossings/report.py crossings/crossings.toml $(BUILD)/signoff/crossings/spec/values.csv doc/crossings.md
 
 clean:

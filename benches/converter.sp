@@ -90,6 +90,14 @@ let vinn_dc = 0.6 - vin_lsb*1.2/1024/2
 let power = -1e6*(vdd_value*i_vdd + 0.9*i_refp + 0.3*i_refn + vinp_dc*i_inp + vinn_dc*i_inn)
 echo "power_uw = $&power"
 
+* Output difference late in the power-up wait, where set A's Cs close the OTA
+* around a zero input. It is the OTA offset over the loop's feedback factor.
+let t_wait_loop = t_second - 103*tclk
+meas tran outp_wait find v(xcore.outp) at=$&t_wait_loop
+meas tran outn_wait find v(xcore.outn) at=$&t_wait_loop
+let wait_difference_mv = 1000*(outp_wait - outn_wait)
+echo "wait_difference_mv = $&wait_difference_mv"
+
 * Output common mode at the end of the first conversion, where the CMFB init has
 * long ended and the refresh alone holds it
 let t_first_end = t_second - tclk/4

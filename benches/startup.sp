@@ -16,15 +16,21 @@ startup: whole core from a supply ramp, sequencer running, state at the end of t
 .save v(xcore.outp) v(xcore.outn) v(xcore.vcm)
 .save v(xcore.xboot_raf_p.top) v(xcore.xboot_raf_p.bottom)
 .save v(xcore.xboot_ras_n.top) v(xcore.xboot_ras_n.bottom)
-.save @n.xcore.xota.xmtail.nsg13_lv_pmos[ids]
+* The OTA is simulated from its extracted layout, where the tail is four devices
+* with the extraction's own names. A new layout renames them, and the measure
+* then fails rather than read the wrong device.
+.save @n.xcore.xota.x39.nsg13_lv_pmos[ids] @n.xcore.xota.x57.nsg13_lv_pmos[ids]
+.save @n.xcore.xota.x87.nsg13_lv_pmos[ids] @n.xcore.xota.x88.nsg13_lv_pmos[ids]
 .tran 0.5n {t_settled + 1n} uic
 
 .control
 run
 
-* OTA first-stage current, from its tail device
-meas tran tail_wait find @n.xcore.xota.xmtail.nsg13_lv_pmos[ids] at=$&t_wait_end
-meas tran tail_settled find @n.xcore.xota.xmtail.nsg13_lv_pmos[ids] at=$&t_settled
+* OTA first-stage current, from its tail devices
+let tail_ab = @n.xcore.xota.x39.nsg13_lv_pmos[ids] + @n.xcore.xota.x57.nsg13_lv_pmos[ids]
+let tail = tail_ab + @n.xcore.xota.x87.nsg13_lv_pmos[ids] + @n.xcore.xota.x88.nsg13_lv_pmos[ids]
+meas tran tail_wait find tail at=$&t_wait_end
+meas tran tail_settled find tail at=$&t_settled
 let ota_current_error_pct = 100*abs(tail_wait - tail_settled)/abs(tail_settled)
 echo "ota_current_error_pct = $&ota_current_error_pct"
 

@@ -47,7 +47,8 @@ def main(config_path, values_path, output_path):
     lines = [
         "# Crossings",
         "",
-        "Each block's shortest bench was run once on the schematic with nominal devices, at",
+        "Each block's shortest bench was run once with nominal devices (the OTA, the CMFB and",
+        "the capacitor array from their extracted layouts, the other blocks on the schematic), at",
         "the corners where process, supply, temperature and the passives pull apart, and",
         "held to the specification's limits. These runs are outside CI. The table is",
         f"written by crossings/report.py from the run named below.",
