@@ -49,11 +49,12 @@ Xdrv vdd 0
 + strobe strobe_b cm_p1 cm_p1_b cm_p2 cm_p2_b cm_init cm_init_b
 + bias_slow bias_slow_b phase_driver
 
-* Bootstrapped gates of the closed residue switches, held at the residue level plus 0.96 VDD.
+* Bootstrapped gates of the closed residue switches, held at the residue level plus 0.92 VDD.
 * That is the Vgs of the bootstrap cell after charge sharing, measured in a 1.2 us transient
-* of circuits/bootstrap.sp with vs at 0.6 V and two 0.3 um pass gates on vg (1.153 V at tt,
-* 1.040 V at ss_cold, 0.956 VDD at ff_hot). Open switches sit at vss.
-Vboot boot 0 {0.6+0.96*vdd}
+* of circuits/bootstrap.sp with vs at 0.6 V and two 0.3 um pass gates on vg (1.104 V at tt,
+* 1.003 V at ss_cold, 0.908 VDD at ff_hot, see doc/notes/bootstrap-closed-vgs.md). Open
+* switches sit at vss.
+Vboot boot 0 {0.6+0.92*vdd}
 Rg_raf_p boot g_raf_p 100
 Rg_raf_n boot g_raf_n 100
 Rg_rbs_p boot g_rbs_p 100

@@ -43,11 +43,11 @@ Xdrv vdd 0
 + strobe strobe_b cm_p1 cm_p1_b cm_p2 cm_p2_b cm_init cm_init_b
 + bias_slow bias_slow_b phase_driver
 
-* Bootstrapped gates held at the residue level plus 0.96 VDD, the Vgs that a bootstrap cell
+* Bootstrapped gates held at the residue level plus 0.92 VDD, the Vgs that a bootstrap cell
 * gives a closed switch after charge sharing (a transient of circuits/bootstrap.sp with its
-* pass devices: 0.956 to 0.966 VDD at 0.6 V, tt, ss_cold, ss_hot and ff_hot, see
+* pass devices: 0.908 to 0.929 VDD at 0.6 V, tt, ss_cold, ss_hot and ff_hot, see
 * doc/notes/bootstrap-closed-vgs.md). Open ones sit at vss.
-Vboot boot 0 {0.6+0.96*vdd}
+Vboot boot 0 {0.6+0.92*vdd}
 Rg_raf_p boot g_raf_p 100
 Rg_raf_n boot g_raf_n 100
 Rg_rbs_p boot g_rbs_p 100
