@@ -15,12 +15,12 @@ follow. In slot k (k = 1 to 10), at half-clock s of the slot:
 
 | s | Amplifying set | Sampling set |
 |---|---|---|
-| 0 | the other set leaves the summing node | its DAC switches open |
+| 0 | the other set leaves the summing node | its DAC switches open, and the Cs halves of the set that sampled before leave the output |
 | 1 | joins the summing node, Cs halves to the DAC | summing plates to vrefn |
-| 2 | | Cs halves to the output |
+| 3 | | Cs halves to the output |
 | 9 | | summing plates open (sample) |
-| 10 | both comparators strobe | Cs halves leave the output |
-| 11 | decision registered (next slot's s = 0) | |
+| 10 | both comparators strobe | |
+| 11 | decision registered (next slot's s = 0) | Cs halves leave the output |
 
 Set A amplifies in odd slots (slot 1 is the hold, a flip-around with no DAC) and set B
 in even ones. A slot is eleven half-clocks, so odd slots start on a rising clock edge
@@ -29,15 +29,22 @@ one kind of edge, and it comes straight from a flop clocked on that edge:
 
 | Rising edge | Falling edge |
 |---|---|
-| a_ref, b_sum, b_res_s, b_d1p, b_d1n, b_d2p, b_d2n, strobe_odd, cm_p1, track, valid, dout, cm_init, bias_slow | a_in, a_res_s, a_res_f, a_sum, a_d1p, a_d1n, a_d2p, a_d2n, b_ref, strobe_even, cm_p2 |
+| a_ref, a_res_s, a_res_f, b_sum, b_d1p, b_d1n, b_d2p, b_d2n, strobe_odd, cm_p1, track, valid, dout, cm_init, bias_slow | a_in, a_sum, a_d1p, a_d1n, a_d2p, a_d2n, b_ref, b_res_s, strobe_even, cm_p2 |
 
-For example, set A's Cs halves join the output at s = 2 of an even slot rather than at
-s = 1, because s = 1 of an even slot is a rising edge and a_res_s must stay on falling
-edges. The sampling set then tracks the output for 140 ns through about 3 kOhm, which is
+No switch on the residue bus (a_res_s, a_res_f, b_res_s) changes within a half-clock
+of either strobe edge, because a bootstrap that turns off pulls the bus for a
+nanosecond or two. The sampling set's Cs halves therefore join the output at s = 3,
+after the strobe of the slot before has fallen at s = 1, and leave it at s = 11, one
+half-clock after this slot's strobe has risen. The sampled charge is fixed at s = 9,
+when the summing plates open, so the two extra half-clocks on the output change
+nothing. The sampling set then tracks the output for 120 ns through about 3 kOhm,
 still more than 40 time constants.
 
 Track runs from half-clock 1 (input switches close) to 89, with set A's summing plates
-opening at 88. The track output falls at 90, one half-clock after the input switches
+opening at 88. Set B stays in the loop through track with its Cs halves on the output
+from half-clock 3. In the hold (slot 1) set A's Cs halves and Cf go to the output at
+half-clock 90 and its summing plates join the summing node at 91. Set A's Cf stays on
+the output until the next conversion starts. The track output falls at 90, one half-clock after the input switches
 open, and the multiplexer may switch while it is low. The code of a conversion is added
 from its ten decisions at half-clock 2 of the next conversion, when valid is high for
 one clock:
@@ -49,14 +56,26 @@ ideal parts this is floor(Vin/LSB + 0.25) + 512.
 
 ## Power-up and speed change
 
-Reset is asserted asynchronously and released through a two-flop synchroniser. For 32
-clocks after release every bootstrap phase is low, so all eight boost capacitors charge,
-set A's summing plates sit on vrefn, and set B holds the summing node on vrefn through
-both of its summing-plate switches. The OTA inputs therefore start at their 0.3 V common
-mode while the CMFB initialises (cm_init high). Set B releases vrefn at half-clock 1 of
-the first conversion and stays in the track loop. cm_init stays high through that
-conversion's track phase and falls at half-clock 84, because an OTA offset rails the
-outputs while the inputs are pinned and the CMFB must not store that common mode.
+Reset is asserted asynchronously and released through a two-flop synchroniser. The
+32-clock power-up wait runs on the conversion grid at half-clocks -64 to -1, so every
+phase still comes from a flop of one edge type. Under reset and for the first four
+clocks every bootstrap phase is low, so all eight boost capacitors charge. Set B holds
+the summing node on vrefn through both of its summing-plate switches, set A's summing
+plates sit on vrefn and its Cs halves take the d = 0 DAC charge (one half on vrefp,
+one on vrefn, on each side).
+
+At half-clock -56 set A's summing plates leave vrefn and set B leaves the summing
+node. The DAC switches open at -55, set A's Cs halves go to the output at -54 and its
+summing plates join the summing node at -53. From then on the OTA is in closed loop
+around set A's Cs. Both sides hold the same charge, so the outputs sit at vcm with no
+difference other than the OTA offset over the loop's feedback factor (wait_difference_mv
+in the converter deck). Set B leaves vrefn at -5, while that loop still holds, and
+joins the summing node at -4, when set A's Cs leave the output. Set A leaves the
+summing node at -3 and its summing plates return to vrefn at -2. The first conversion
+then starts with set B in the track loop and a known charge on its Cf.
+
+cm_init is high through the wait and the first conversion's track phase and falls at
+half-clock 84.
 
 The slow pin is synchronised and applied to bias_slow only at a conversion boundary. The
 conversion that starts with the new bias has valid low, and cm_init is again high until
@@ -69,6 +88,8 @@ half-clock 84 of that conversion.
 | CMFB refresh toggles at slot boundaries | it toggles at the boundaries of slots 3 to 10, eight times a conversion | An even number of toggles keeps cm_p1 on rising edges and cm_p2 on falling ones. Slots 1 and 2 would both land within one half-clock of the input sampling. |
 | phase_driver holds buffers and inverters | it also holds one NOR gate, which merges strobe_odd and strobe_even into the comparator clock | The strobe must rise on a rising edge in odd slots and on a falling one in even slots, and every sequencer output comes from a single flop. |
 | the comparator strobes for one half-clock | the strobe is high from s = 10 to s = 1 of the next slot (40 ns) | The same edge rule. The decision is registered at s = 0, 20 ns into the strobe. |
-| the d_cosim wrapper carries every sequencer output | it carries the 22 phases and dout in one 32-bit vector, while valid and track stay inside | ngspice's Icarus bridge stalls on a wider output vector (see doc/notes). The converter deck reads dout at a fixed time, and the Icarus testbench checks valid and track. |
-| set A tracks during the power-up wait | every bootstrap phase is low during the wait | A bootstrap charges only while its phase is low. With a_in high through the wait the first conversion held 83% of its input (see doc/notes). |
-| the CMFB init runs during the wait and after a speed change | it also runs through the track phase of the first conversion after reset or a speed change, until half-clock 84 | With the summing node pinned in the wait, an offset rails the outputs, and the CMFB kept that common mode (see doc/notes). |
+| the d_cosim wrapper carries every sequencer output | the 22 phases and dout leave on one 32-bit port and valid and track on a second one | ngspice's Icarus bridge stalls on a port wider than 32 bits (see doc/notes). The converter deck reads the code where valid is high. |
+| set A tracks during the power-up wait | the wait pins the summing node for four clocks and then closes the OTA around set A's Cs, charged at the d = 0 DAC levels | A bootstrap charges only while its phase is low, and an OTA left open loop rails its outputs on its offset (see doc/notes). |
+| the CMFB init runs during the wait and after a speed change | it also runs through the track phase of the first conversion after reset or a speed change, until half-clock 84 | The CMFB init then ends with the OTA long in closed loop (see doc/notes). |
+| residue switches open at the strobe edge (s = 10) | they open at s = 11 and close at s = 3 | A bootstrap turning off pulled the residue bus while the comparators integrated (see doc/notes). |
+| no decoupling in the macro | 10 pF of MIM between vdd and vss in adc_core | The strobe and driver edges stiffened the supply node so far that ngspice stopped (see doc/notes). |

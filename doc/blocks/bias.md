@@ -7,11 +7,11 @@ Four units feed the PMOS diode vbp, which is a quarter of the OTA tail. Three of
 | Output | Made by | Level at tt, fast |
 |---|---|---|
 | vbp | PMOS diode, 4 uA fast, 1 uA slow | 0.70 V |
-| vcn | NMOS diode at the cascode's length and nine times its density, 2 uA | 0.43 V |
-| vrz | replica of the second-stage Vgs (one finger) with a narrow NMOS diode on top, 2 uA | 0.87 V |
-| vcp | 1 uA into 110 kOhm of rppd | 0.12 V |
+| vcn | NMOS diode at the cascode's length and twelve times its density, 2 uA | not rerun |
+| vrz | replica of the second-stage Vgs (one 1.25 um finger) with a 1.3 um / 1 um NMOS diode on top, at the nulling devices' length, 3 uA | not rerun |
+| vcp | 1 uA into 122 kOhm of rppd | 0.13 V (design value) |
 
-The block draws 21 uA at the fast speed and 14.5 uA at the slow speed, the 10 uA input included (schematic, tt, 1.2 V).
+The block drew 21 uA at the fast speed and 14.5 uA at the slow speed, the 10 uA input included (schematic, tt, 1.2 V), before the vrz branch was raised to 3 uA for the OTA's margins. That branch now adds 1 uA at the fast speed. The voltages marked not rerun changed with the resizing and were not measured again.
 
 ## Ports
 

@@ -21,29 +21,45 @@ The converter has eight cells, one for each source node and phase: the input (g_
 
 | Node | on low | on high |
 |---|---|---|
-| top | vdd | vs + 0.96 vdd |
+| top | vdd | vs + 0.92 vdd |
 | bottom | vss | vs |
-| vg | vss | vs + 0.96 vdd |
+| vg | vss | vs + 0.92 vdd |
 | link_gate | vdd | vs |
 | discharge | vss | vdd |
 
-The 300 fF boost capacitor drives about 12 fF on vg (three pass gates of 1.2 um in all for an input cell, the cell's own gates and junctions, and 3 fF of wire), so charge sharing costs about 4% of vdd. For example, at ss, 1.08 V, -20 C the input cell gives a Vgs of 1.032 V at vs = 0.9 V and 1.045 V at vs = 0.3 V. vg rises and falls in about 1 ns. At 85 C the leakage of the off devices lowers vg by about 4 mV over the 1.78 us track phase.
+The 300 fF boost capacitor drives about 26 fF on vg: the pass gates, the cell's own
+devices (most of all the 2 um by 1 um input device) and 3 fF of wire. Charge sharing
+therefore costs about 8% of vdd. A one-cell bench with two 0.3 um pass gates and vs at
+0.6 V (outside CI, on the schematic) gives a Vgs of 1.104 V at tt, 1.003 V at ss_cold,
+1.002 V at ss_hot and 1.199 V at ff_hot.
+
+The boost is slow on purpose. At turn-on the link device first shares the top plate's
+charge with vg, and the long input device then carries the bottom plate up to vs over
+a few ns. A pass device that closes onto a Cs plate left at a DAC level, 0.6 V away
+from vs, pulls that plate along before its gate reaches vs + 0.92 vdd, so the gate
+never sees much more than the settled Vgs across its oxide. In the same bench, at ff,
+1.32 V, 85 C, with vs at 0.9 V and one plate left at 0.3 V, the gate-to-plate peak is
+1.31 V, and the plate settles to 1.5 mV in 4.7 ns (6.1 ns at ss, 1.08 V, -20 C). With the
+first sizes (a 1 um link and a 1 um by 0.13 um input device) the peak was 1.69 V (see
+doc/notes).
 
 ## Device voltages
 
-The sampler bench prints the largest voltage the rule covers (max_device_v) and the gate-oxide margin (oxide_margin_mv, 1000 (vdd + 0.1 V - largest oxide voltage), which must not be negative). Oxide pairs are gate to source, drain and well of every device, over the whole run. Drain-source pairs are taken over the whole run for every device except the cascode, whose drain-source voltage is read in steady state at half-clocks 80 and 95 of every conversion. NMOS bulks are the substrate. Where a boosted gate lies over one, the channel is inverted and the oxide carries Vgs and Vgd, so gate-to-substrate is not counted.
+The converter deck takes the largest gate-to-terminal voltage of every device of all
+eight cells, and of every bootstrapped pass device against its capacitor plate, over
+the second conversion and the turn-off that ends it, and prints the margin below
+vdd + 0.1 V (oxide_margin_mv, which must not be negative: project row bootstrap_oxide,
+every corner and input). It also names the worst pair. NMOS bulks are the substrate.
+Where a boosted gate lies over one, the channel is inverted and the oxide carries Vgs
+and Vgd, so gate-to-substrate is not counted. The sampler deck still prints its own
+figure for the two input cells over its whole run, which no row judges. Steady
+drain-source voltages are not judged by a row. The cascode carries vs + vdd only in
+the turn-off edge, as the plan allows.
 
-Schematic results of the sampler bench (the two input cells):
-
-| Corner | max_device_v (V) | Limit vdd + 0.1 V | oxide_margin_mv | Cascode peak at turn-off (V) |
-|---|---|---|---|---|
-| tt | 1.243 | 1.30 | 82.1 | not read |
-| ss_cold | 1.149 | 1.18 | 54.5 | 1.44 |
-| ss_hot | 1.132 | 1.18 | 80.2 | not read |
-| ff_hot | 1.348 | 1.42 | 91.6 | 1.35 |
-| ff, 1.08 V, 85 C | 1.110 | 1.18 | 92.4 | not read |
-
-The largest value is the drain-source voltage of the link_gate pull-downs, which see vdd plus a few tens of millivolts of edge coupling when bottom is grounded.
+In the one-cell bench (every oxide pair, on and off, vs at 0.3, 0.6 and 0.9 V) the
+largest oxide voltage is 1.370 V at ff, 1.32 V, 85 C (limit 1.42 V) and 1.167 V at ss,
+1.08 V, -20 C (limit 1.18 V). Figures from the converter are in
+the README.
 
 ## Start-up
 
