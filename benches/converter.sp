@@ -41,10 +41,12 @@ sensorcyclicadc converter, one DC input through the transistor core and the sequ
 .save v(xcore.xboot_rbs_n.top) v(xcore.xboot_rbs_n.bottom) v(xcore.xboot_rbs_n.link_gate) v(xcore.xboot_rbs_n.discharge)
 
 * Power-up from zero, so no operating point is needed. ngspice strides between
-* the phase edges, bounded at 0.5 ns at the fast speed and 2 ns at the slow one,
-* where every phase is eight times longer.
-.param t_step={0.5n + slow*1.5n}
-.tran {t_step} {t_stop} uic
+* the phase edges, bounded at 0.25 ns at the fast speed and 2 ns at the slow one,
+* where every phase is eight times longer. At 0.5 ns two fast runs in 45 stopped
+* with the step too small 2.75 ns after a clock edge (see doc/notes).
+.param t_print={0.5n + slow*1.5n}
+.param t_step={0.25n + slow*1.75n}
+.tran {t_print} {t_stop} 0 {t_step} uic
 
 .control
 run

@@ -18,3 +18,22 @@ with a clocked comparator and 60 driver cells should. The same deck then ran
 to its end in 210 s. The same deck without the decoupling but with reltol=1e-5
 also finished, in 329 s, with the same 26 decisions. Both runs were made
 outside CI on the schematic at tt, from a copy of the signoff run folder.
+
+## The converter stops that remained
+
+The decoupling cured the threshold bench, but not every converter run. In the
+first whole signoff run of the second conversion (a clean clone, schematic and
+extracted blocks), two of 45 runs stopped with "timestep too small ... cause
+unrecorded", both 2.75 ns after a clock edge at half-clock 1 of a slot: ff_hot at
+0.25 LSB (3.62 us) and tt at 499.25 LSB (7.84 us). That is where the amplifying
+set joins the summing node, its Cs halves close onto the references and the
+previous strobe falls, the same place the earlier review had seen. No node was
+named.
+
+The tt run was repeated from a copy of its run folder, outside CI. With 2 pF of
+MIM decoupling added on each reference pin it stopped at the same instant, so the
+reference pins are not the cause and that decoupling was not kept. With the step
+bounded at 0.25 ns instead of 0.5 ns it ran to its end and gave a code error of
+-1 LSB, as the other corners do at that input. The fast converter decks are now
+bounded at 0.25 ns. The slow ones keep their 2 ns bound, under which no run has
+stopped.
