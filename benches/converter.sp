@@ -17,6 +17,7 @@ sensorcyclicadc converter, one DC input through the transistor core and the sequ
 .param t_mux={t_second + 45*tclk + 1n + (1 - mux_step)*1}
 
 .csparam t_second={t_second} t_third={t_third} tclk={tclk} vin_lsb={vin_lsb} vdd_value={vdd}
+.csparam mux_step={mux_step}
 
 .include benches/include/converter_fixture.sp
 

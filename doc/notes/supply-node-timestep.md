@@ -34,6 +34,10 @@ The tt run was repeated from a copy of its run folder, outside CI. With 2 pF of
 MIM decoupling added on each reference pin it stopped at the same instant, so the
 reference pins are not the cause and that decoupling was not kept. With the step
 bounded at 0.25 ns instead of 0.5 ns it ran to its end and gave a code error of
--1 LSB, as the other corners do at that input. The fast converter decks are now
-bounded at 0.25 ns. The slow ones keep their 2 ns bound, under which no run has
-stopped.
+-1 LSB, as the other corners do at that input. The same run showed a third stop,
+in a mismatch sample (tt, 1.08 V, 499.25 LSB, sample 3, at 8.72 us), and the startup
+bench, which shares the converter's fixture, stopped at ff_hot at 3.62 us. The ff_hot
+converter run at 0.25 LSB and the mismatch sample, repeated from copies of their
+run folders with the 0.25 ns bound, ran to their ends (codes 512 and 1009). The fast
+converter decks and the startup deck are now bounded at 0.25 ns. The slow converter
+decks keep their 2 ns bound, under which none of the eight slow runs stopped.
