@@ -56,7 +56,7 @@ signoff: rtl layout
 test: pytest sequencer-test signoff
 
 # one DC input on the transistor converter at one corner
-convert: setup rtl
+convert: setup rtl layout
 	signoff sim $(CONFIG) converter --corner $(CORNER) --samples 0 --at slow=0 --at vin_lsb=$(VIN_LSB)
 
 # each block's shortest bench at the crossings of the ranges, outside CI
