@@ -43,8 +43,10 @@ sensorcyclicadc converter, one DC input through the transistor core and the sequ
 
 * Power-up from zero, so no operating point is needed. ngspice strides between
 * the phase edges, bounded at 0.25 ns at the fast speed and 2 ns at the slow one,
-* where every phase is eight times longer. At 0.5 ns two fast runs in 45 stopped
-* with the step too small 2.75 ns after a clock edge (see doc/notes).
+* where every phase is eight times longer. At reltol=1e-4 a few fast runs in 45
+* stopped with the step too small a few ns after the clock edge that starts a slot,
+* at 0.5 ns and at 0.25 ns alike, so the deck solves ten times tighter (see doc/notes).
+.option reltol=1e-5
 .param t_print={0.5n + slow*1.5n}
 .param t_step={0.25n + slow*1.75n}
 .tran {t_print} {t_stop} 0 {t_step} uic

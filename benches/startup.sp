@@ -21,7 +21,8 @@ startup: whole core from a supply ramp, sequencer running, state at the end of t
 * then fails rather than read the wrong device.
 .save @n.xcore.xota.x39.nsg13_lv_pmos[ids] @n.xcore.xota.x57.nsg13_lv_pmos[ids]
 .save @n.xcore.xota.x87.nsg13_lv_pmos[ids] @n.xcore.xota.x88.nsg13_lv_pmos[ids]
-* step bound as in the converter deck
+* step bound and tolerance as in the converter deck
+.option reltol=1e-5
 .tran 0.5n {t_settled + 1n} 0 0.25n uic
 
 .control

@@ -191,7 +191,7 @@ simulation or by reading the RTL and decks. The row numbers continue those above
        no stability figure.
      - S
      - Loop-gain benches for both, with the loop's sign checked first.
-     - Project rows ota_cm_phase_margin (ota_cm_ac) and cmfb_init_phase_margin
+     - Project rows ota_cm_phase_margin (ota_cm_ac) and cmfb_init_margin
        (cmfb_init_ac), both speeds, every corner.
    * - 21
      - The track configuration of ota_unity_ac pinned the summing nodes at 0.3 V where

@@ -38,6 +38,17 @@ bounded at 0.25 ns instead of 0.5 ns it ran to its end and gave a code error of
 in a mismatch sample (tt, 1.08 V, 499.25 LSB, sample 3, at 8.72 us), and the startup
 bench, which shares the converter's fixture, stopped at ff_hot at 3.62 us. The ff_hot
 converter run at 0.25 LSB and the mismatch sample, repeated from copies of their
-run folders with the 0.25 ns bound, ran to their ends (codes 512 and 1009). The fast
-converter decks and the startup deck are now bounded at 0.25 ns. The slow converter
-decks keep their 2 ns bound, under which none of the eight slow runs stopped.
+run folders with the 0.25 ns bound, ran to their ends (codes 512 and 1009).
+
+The next whole run, with every fast converter deck bounded at 0.25 ns, stopped once
+more in the same way, at ss_cold and 0.25 LSB, 2.6 ns after the clock edge that
+starts slot 10 of the first conversion. From a copy of that run folder the run
+finished with any one of three changes: reltol=1e-5 (code 512 in 451 s), 1 ns edges
+on the d_cosim output bridges (512, 369 s) or 0.2 ns input-bridge delays (512, 362 s).
+So no single element causes it. The solver loses the step while many switches,
+driver edges and the strobe move within a nanosecond, and any small change moves the
+point where that happens. A stop that depends on where the steps happen to fall is
+not something to tune away by edge times, so the converter and startup decks now run
+at reltol=1e-5, as the comparator bench does for its latch, with the 0.25 ns bound
+kept. The slow converter decks keep their 2 ns bound, under which none of the
+sixteen slow runs of the two whole runs stopped.
