@@ -2,10 +2,11 @@ Design review
 =============
 
 Each case below is a failing case found in the plan before circuit design (rows 1 to 13)
-or in a second reading of the plan against the specification (row 14), in our words,
+or in a second reading of the plan against the specification (row 14), and the review of
+the first transistor build below, in our words,
 with what was done about it and what shows it now. Severity S is serious, M minor. The
-tests named here run in CI: the signoff benches on the schematic, the Icarus testbench
-and the Python tests.
+tests named here run in CI: the signoff benches (schematic blocks, and the OTA, CMFB and
+capacitor array from their extracted layouts), the Icarus testbench and the Python tests.
 
 .. list-table::
    :header-rows: 1

@@ -5,7 +5,7 @@ sensorcyclicadc is a 10-bit cyclic ADC hard macro on IHP SG13G2 (sg13_lv devices
 0.6 V common mode at 250 kS/s from a 25 MHz clock, or at 31.25 kS/s from 3.125 MHz with
 the OTA bias divided by 4 (pin slow). One 1.5-bit MDAC stage with two capacitor sets
 recirculates the residue through ten redundant decisions. Every switch that passes the
-input or the residue is an NMOS whose gate is bootstrapped to VDD above its source, so
+input or the residue is an NMOS whose gate is bootstrapped to about 0.92 VDD above its source, so
 the converter keeps working at 1.08 V, where a transmission gate cannot pass a mid-rail
 residue. A SystemVerilog sequencer makes the phases on both clock edges and adds the
 redundant digits into the code.
@@ -22,55 +22,109 @@ redundant digits into the code.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and
-estimated wire loads). Nothing has been drawn or extracted yet, so no figure comes from
-an extracted layout, and the real-number model is not built. All of them come from one
-run: the whole signoff run of commit da0639d in a fresh clone, as CI runs it
-(`bash .ci/run`). Worst is the worst value over every corner, speed, input and mismatch
-sample that the row runs.
+All figures below come from one run: the whole CI run of commit f1839c1 in a fresh
+clone with ../shared beside it, CI=true and an empty HOME (`bash .ci/run`). In the
+models configuration every bench that holds the OTA, the CMFB or the capacitor array
+simulates them from their extracted layouts (Magic, capacitance only), and the other
+blocks (bootstraps, switches, comparators, ladder, bias, phase driver) from the
+schematic with junction areas and estimated wire loads. That is what "extracted core"
+means in the Source column. The analog configurations simulate their one drawn block
+extracted and the blocks around it as schematics. Worst is the worst value over every
+corner, speed, input and mismatch sample that the row runs. The real-number model, the
+sequencer's bench against it and the OpenROAD flow are not built. The commits after
+f1839c1 change only the README, documents, the sampler picture and the wording of one
+project row in signoff/pending.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| OTA loop gain at the MDAC feedback factor | at least 60 dB | 60.7 dB | ff_hot, slow | met on the schematic |
-| OTA phase margin at the MDAC feedback factor | at least 55 deg | 73.2 deg | ff_hot, slow | met on the schematic |
-| OTA phase margin in hold and track | at least 55 deg | 59.7 deg | ff_hot, slow | met on the schematic |
-| CMFB loop phase margin | at least 45 deg | 95.2 deg | ff_hot, fast | met on the schematic |
-| residue settling error in 160 ns | at most 0.6 mV | 0.007 mV | ss_hot | met on the schematic |
-| comparator threshold error, 30 mismatch samples | at most 75 mV | 47.0 mV | ss_cold, sample 26 | met on the schematic |
-| sampler SFDR, full-scale sine at 121 kHz | at least 62 dB | 82.9 dB | ss_cold | met on the schematic |
-| code error, seven DC inputs, 250 kS/s, tt | within 2 LSB | 1 LSB | tt, -499.75 LSB | met on the schematic |
-| code error, seven DC inputs, 250 kS/s, every corner | within 4 LSB | 2 LSB | ff_hot, -499.75 LSB | met on the schematic |
-| code error, two DC inputs, 31.25 kS/s, tt | within 2 LSB | 1 LSB | tt, -499.75 LSB | met on the schematic |
-| code error, two DC inputs, 31.25 kS/s, every corner | within 4 LSB | 2 LSB | ff_hot, -499.75 LSB | met on the schematic |
-| code error, 1.08 V, 3 mismatch samples (stretch) | within 4 LSB | -6 LSB | tt, 499.25 LSB, sample 2 | missed on the schematic, listed |
-| supply power at 250 kS/s | at most 600 uW | 124.5 uW | tt | met on the schematic |
-| supply power at 31.25 kS/s | at most 150 uW | 46.7 uW | tt | met on the schematic |
-| OTA current at the end of the power-up wait | at most 5 % | 0.048 % | ss_cold | met on the schematic |
-| output common mode at the end of the wait | at most 20 mV | 1.2 mV | ff_hot | met on the schematic |
-| boost capacitor voltage at the end of the wait | at most 5 % | 0.0096 % | ss_cold | met on the schematic |
-| model SNDR, DNL and gain agreement | | | | not built, listed |
-| sequencer bench, reset test, flow | | | | not built, listed |
-| common mode 2 us after a forced start (project) | at most 20 mV | 13.2 mV | ff_hot | met on the schematic |
-| residue switch on-resistance, 0.3 to 0.9 V (project) | at most 7 kOhm | 2.55 kOhm | ss_cold | met on the schematic |
-| bootstrap gate-oxide margin below VDD + 0.1 V (project) | at least 0 mV | 54.5 mV | ss_cold | met on the schematic |
-| code error with a multiplexer step after track (project) | within 4 LSB | 2 LSB | ff_hot | met on the schematic |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| OTA loop gain at the MDAC feedback factor | at least 60 dB | 63.9 dB | ss_hot, fast | extracted core | met |
+| OTA phase margin at the MDAC feedback factor | at least 55 deg | 71.3 deg | ff_hot, slow | extracted core | met |
+| the same, OTA alone extracted (signoff/ota.toml) | at least 55 deg | 72.3 deg | ff_hot, slow | extracted OTA | met |
+| OTA phase margin in hold and track | at least 55 deg | 58.4 deg | ff_hot, slow | extracted core | met |
+| CMFB loop phase margin | at least 45 deg | 97.3 deg | ff_hot, fast | extracted core | met |
+| the same, CMFB alone extracted (signoff/cmfb.toml) | at least 45 deg | 100.0 deg | ff_hot, fast | extracted CMFB | met |
+| residue settling error in 160 ns | at most 0.6 mV | 0.034 mV | ss_hot | extracted core | met |
+| the same, array alone extracted (signoff/mdac_caps.toml) | at most 0.6 mV | 0.041 mV | ss_hot | extracted array | met |
+| comparator threshold error, 30 mismatch samples | at most 75 mV | 47.0 mV | ss_cold, sample 26 | schematic | met |
+| sampler SFDR, full-scale sine at 121 kHz | at least 62 dB | 77.3 dB | ss_cold | schematic | met |
+| code error, seven DC inputs, 250 kS/s, tt | within 2 LSB | 1 LSB | tt, -499.75 LSB | extracted core | met |
+| code error, seven DC inputs, 250 kS/s, every corner | within 4 LSB | 1 LSB | tt, -499.75 LSB | extracted core | met |
+| code error, two DC inputs, 31.25 kS/s, tt | within 2 LSB | 1 LSB | tt, -499.75 LSB | extracted core | met |
+| code error, two DC inputs, 31.25 kS/s, every corner | within 4 LSB | -4 LSB | ff_hot, 499.25 LSB | extracted core | met, no margin |
+| code error, 1.08 V, 3 mismatch samples (stretch) | within 4 LSB | 5 LSB | tt, -499.75 LSB, sample 2 | extracted core | missed, listed |
+| supply power at 250 kS/s | at most 600 uW | 125.0 uW | tt, 0.25 LSB | extracted core | met |
+| supply power at 31.25 kS/s | at most 150 uW | 46.2 uW | tt, 499.25 LSB | extracted core | met |
+| OTA current at the end of the power-up wait | at most 5 % | 0.0082 % | ss_hot | extracted core | met |
+| output common mode at the end of the wait | at most 20 mV | 1.79 mV | ff_hot | extracted core | met |
+| boost capacitor voltage at the end of the wait | at most 5 % | 0.0094 % | ss_cold | extracted core | met |
+| model SNDR, DNL and gain agreement |  |  |  |  | not built, listed |
+| sequencer bench, reset test, flow |  |  |  |  | not built, listed |
+| common mode 2 us after a forced start, both speeds (project) | at most 20 mV | 8.6 mV | ss_cold, fast | extracted core | met |
+| OTA first-stage common-mode loop margin (project) | at least 45 deg | 63.8 deg | ff_hot, fast | extracted core | met |
+| CMFB start-up loop margin (project) | at least 45 deg | 49.1 deg | ff_hot, slow | extracted core | met |
+| residue switch on-resistance, 0.3 to 0.9 V (project) | at most 7 kOhm | 2.97 kOhm | ss_cold | schematic | met |
+| gate-oxide margin below VDD + 0.1 V, whole conversion (project) | at least 0 mV | 35.5 mV | ss_cold, -250.75 LSB | extracted core | met |
+| comparator thresholds inside the core (project) | at most 25 mV | 18.6 mV | ff_hot | extracted core | met |
+| common mode at the end of the first conversion (project) | at most 20 mV | 16.2 mV | ff_hot, 128.25 LSB | extracted core | met |
+| the same, 1.08 V, 3 mismatch samples (project) | at most 20 mV | 15.3 mV | tt, -499.75 LSB, sample 1 | extracted core | met |
+| code error with a multiplexer step after track (project) | within 4 LSB | 1 LSB | ff_hot, -499.75 LSB | extracted core | met |
 
 Power counts every bench source (supply, both references, the bias current and both
-inputs) over one conversion. The sequencer's own power is not in it, since it runs in
-d_cosim, and is not estimated yet. The interstage gain from mdac_settle is 1.9986 to
-1.9992 after 1 us and the same to four decimals after 160 ns (same run).
+inputs) over the second conversion. The sequencer's own power is not in it, since it
+runs in d_cosim, and is not estimated yet.
+
+### Design aims
+
+Extraction and the crossings take margin, so the OTA was resized for more than the
+specification asks. Loop gain of at least 63 dB is reached (63.9 dB at worst).
+Phase margins of at least 60 degrees are reached in the amplify configuration
+(71.3 degrees) but not in the hold configuration at ff_hot and the slow speed, which
+has 58.4 degrees, 1.6 degrees short of the aim and 3.4 degrees above the
+specification's 55. Residue settling of at most 0.3 mV is reached (0.041 mV at worst on
+the extracted array in signoff/mdac_caps.toml). The thinnest rows are the slow-speed code
+error at ff_hot (-4 LSB at 499.25 LSB against 4), the CMFB start-up loop
+(49.1 degrees at ff_hot, slow, against 45), the output common mode at the end of the
+first conversion (16.2 mV against 20) and the in-core comparator threshold (18.6 mV
+at ff_hot against 25). The slow-speed code error at ff_hot is the same code with the
+step bounded at 0.5 ns as at 2 ns (below), so it is not a solver effect. We expect
+leakage from the floating summing plates over the eight times longer slots at 85 C, but
+that has not been checked by a run.
+
+### Drawn blocks
+
+| Block | Script | Area | Wiring | DRC, LVS | Row on the extracted block |
+|---|---|---|---|---|---|
+| OTA | layout/ota.tcl | 9837 um2 | 480 fF | 0 errors, match | phase margin at the MDAC feedback factor, 72.3 deg at worst (at least 55) |
+| CMFB | layout/cmfb.tcl | 1640 um2 | 157 fF | 0 errors, match | common-mode loop margin, 100.0 deg at worst (at least 45) |
+| Cs/Cf array | layout/mdac_caps.tcl | 4445 um2 | 142 fF | 0 errors, match | residue settling, 0.041 mV at worst (at most 0.6) |
+
+Areas and wiring capacitance are signoff's figures from the same run. The OTA's input
+pair and first-stage loads, and every other pair, are interleaved ABBA with dummies at
+the ends. The 16 Cs and Cf units of both sets and sides stand in one common-centroid
+array with a ring of 20 dummy units, their summing plates strapped on TopMetal1 and
+TopMetal2 away from the signal plates. The pictures are made by
+`$PYTHON_EXE doc/plots/plot_layout.py build/layout/NAME.gds NAME OUTPUT.png TITLE`.
+
+![OTA layout](doc/plots/ota_layout.png)
+![CMFB layout](doc/plots/cmfb_layout.png)
+![Capacitor array layout](doc/plots/mdac_caps_layout.png)
+
+### Crossings and mismatch
+
+Each block's shortest bench was run once outside CI at five crossings of the ranges
+(slow and cold with fast passives, fast and hot at 1.08 V, fast and cold at 1.32 V,
+slow and hot at 1.32 V, fast and hot at 1.32 V with slow passives). All 60 figures meet
+the specification's limits. doc/crossings.md lists them with the run (its local changes
+were to the README and documents only). doc/mismatch.md takes the mismatch row apart:
+the error under mismatch is an offset of the OTA's input stage, up to +4 LSB untrimmed,
+on top of a systematic gain error of 1 to 2 LSB over the full scale.
 
 ![Sampler spectrum at ss_cold](doc/plots/sampler_spectrum_ss_cold.png)
 
-The sampler's 64 held samples at ss_cold from the same run (schematic). The third
-harmonic, folded to bin 29, is the largest spur. The picture is generated by
-`PYTHONPATH=. python3 doc/plots/plot_spectrum.py RUN_FOLDER OUTPUT.png TITLE` from the
-run folder build/signoff/sensorcyclicadc/spec/sampler/ss_cold, and needs matplotlib.
-
-The rows that the specification binds on extracted transistors (OTA loop gain and
-phase margin, residue settling) are met here on the schematic only. They stay open in
-signoff/pending until the OTA, the CMFB and the capacitor array are drawn and judged in
-configurations of kind analog.
+The sampler's 64 held samples at ss_cold from the same run (schematic), made by
+`PYTHONPATH=. python3 doc/plots/plot_spectrum.py RUN_FOLDER OUTPUT.png TITLE` from the run
+folder build/signoff/sensorcyclicadc/spec/sampler/ss_cold. It needs matplotlib, which
+CI does not install. The third harmonic, folded to bin 29, is the largest spur.
 
 ## Getting started
 
@@ -78,15 +132,16 @@ On a fresh machine of this project's kind, from the repository root:
 
 ```
 make convert            # one DC input (VIN_LSB=128.25 by default) through the transistor converter at tt
+make crossings          # each block's shortest bench at the crossings of the ranges, into doc/crossings.md
 bash .ci/run            # what CI runs: Python tests, the sequencer testbench and signoff, whole
 ```
 
 `make convert` installs numpy and pytest if they are missing, builds the sequencer for
-d_cosim and prints the code and the code error. `make convert VIN_LSB=-250.75 CORNER=ss_cold`
-picks another input or corner. `.ci/run` installs what it needs (make from Debian,
-numpy and pytest from PyPI into build/venv) and then calls `make test`, which is the
-test command: `pytest`, the Icarus testbench of the sequencer, and
-`signoff run signoff/sensorcyclicadc.toml`.
+d_cosim and the three layouts, and prints the code and the code error. `make convert
+VIN_LSB=-250.75 CORNER=ss_cold` picks another input or corner. `.ci/run` installs what it
+needs (make from Debian, numpy and pytest from PyPI into build/venv) and then calls
+`make test`, which is the test command: `pytest`, the Icarus testbench of the sequencer,
+the layouts (`make layout`, Magic), and `signoff run` on every configuration in signoff/.
 
 ## Sign-off
 
@@ -94,10 +149,18 @@ The project needs the `signoff` tool, which is installed on the machine and not 
 this repository. It runs every bench at the corners of the specification and judges each
 figure. Only its last line reading SIGNOFF PASS is signed off. Any other verdict
 (OPEN, PARTIAL, FAIL, ERROR) is not, and while signoff/pending holds a row, the verdict
-can be OPEN at best. CI prints signoff/pending after the run. The specification's limits
-are in signoff/sensorcyclicadc.limits.toml, an unchanged copy of the locked file, and
-signoff/sensorcyclicadc.toml adds the cells, the benches, the project's own rows and the
-planted faults.
+can be OPEN at best. CI prints signoff/pending after the run.
+
+| Configuration | Kind | Holds |
+|---|---|---|
+| signoff/sensorcyclicadc.toml | models | every row of the specification, on the whole core, with the OTA, the CMFB and the capacitor array from their extracted layouts and the other blocks from the schematic, plus the project's own rows and two planted faults |
+| signoff/ota.toml | analog | the OTA's layout: DRC, LVS, and the phase-margin row on the extracted OTA |
+| signoff/cmfb.toml | analog | the CMFB's layout: DRC, LVS, and the common-mode margin on the extracted CMFB |
+| signoff/mdac_caps.toml | analog | the capacitor array's layout: DRC, LVS, residue settling on the extracted array, and the planted layout fault |
+
+Each includes an unchanged copy of its locked limits file (signoff/NAME.limits.toml). In
+the analog configurations only the drawn block is listed, so the blocks around it come
+in as schematics through the bench's own `.include` lines.
 
 ## Benches
 
@@ -105,14 +168,17 @@ planted faults.
 |---|---|---|
 | ota_ac | OTA, CMFB, bias, amplify-phase caps and switches | loop_gain_db, phase_margin_deg |
 | ota_unity_ac | the same in the hold and the track configuration | phase_margin_deg for each |
+| ota_cm_ac | the OTA's first-stage common-mode loop in the amplify configuration | phase_margin_deg after a sign check |
 | cmfb_ac | common-mode loop through the SC CMFB | phase_margin_deg after a sign check |
-| cmfb_force | start from outputs forced near 0 V and near VDD | cm_error_mv |
+| cmfb_init_ac | common-mode loop of the CMFB start-up amplifier in the power-up wait | phase_margin_deg after a sign check |
+| cmfb_force | start from outputs forced near 0 V and near VDD, summing nodes on the IP's wait-state switches | cm_error_mv |
 | mdac_settle | whole core, one hold and one amplify slot from PWL phases | settle_error_mv, gain_static, gain_160ns |
-| comparator | both comparators and the ladder | threshold_error_mv |
-| sampler | input bootstraps and set A, 64 conversions of a sine | sfdr_db (Python FFT), oxide_margin_mv |
+| comparator | both comparators and the ladder, ideal residue | threshold_error_mv |
+| threshold_core | whole core, 26 track and hold cycles with held residues stepped around +-Vref/4 | threshold_error_mv (Python post step) |
+| sampler | input bootstraps and set A, 64 conversions of a sine | sfdr_db (Python FFT) |
 | ron_sweep | one bootstrapped residue switch, 0.3 to 0.9 V | ron_max_kohm |
 | startup | whole converter from a supply ramp | ota_current_error_pct, cm_error_mv, boot_error_pct |
-| converter | whole converter with the sequencer in d_cosim | code_error_lsb, power_uw |
+| converter | whole converter with the sequencer in d_cosim, to the code of the second conversion | code_error_lsb, power_uw, oxide_margin_mv, cm_error_mv, wait_difference_mv |
 | converter_mux | the same with a multiplexer step after track falls | code_error_lsb |
 
 Python measurements live in the package adcmeasure (codes, spectra, settling, and the
@@ -120,40 +186,53 @@ post steps that read what a deck wrote). Their tests are in tests/.
 
 ## Run times
 
-Measured in the same signoff run on this machine (8 cores, one ngspice thread a run,
-runs in parallel). Each bench's `minutes`, the time-out of one run, is set to about three
-times its slowest run.
+Measured in the CI run named above, on this machine (8 cores, one ngspice thread a run,
+runs in parallel). Each bench's `minutes` is the time-out of one run.
 
 | Bench | Runs | Each, fast speed | Each, slow speed | CPU minutes | minutes |
 |---|---|---|---|---|---|
-| ota_ac | 8 | 2 to 5 s | 2 to 3 s | 0.3 | 2 |
-| ota_unity_ac | 8 | 3 to 8 s | 3 to 5 s | 0.6 | 2 |
-| cmfb_ac | 8 | 3 to 5 s | 3 to 5 s | 0.6 | 2 |
-| cmfb_force | 4 | 11 to 12 s | | 0.7 | 2 |
-| mdac_settle | 4 | 96 to 104 s | | 6.7 | 5 |
-| comparator | 30 | 41 to 58 s | | 24.0 | 4 |
-| sampler | 4 | 72 to 83 s | | 5.1 | 5 |
-| ron_sweep | 1 | 2 s | | 0.0 | 2 |
-| startup | 4 | 88 to 91 s | | 6.0 | 6 |
-| converter | 45 | 81 to 95 s | 335 to 342 s | 99.0 | 20 |
-| converter_mux | 2 | 82 to 83 s | | 2.8 | 5 |
+| ota_ac | 8 | 2 to 3 s | 1 to 3 s | 0.4 | 2 |
+| ota_unity_ac | 8 | 5 to 7 s | 4 to 8 s | 0.8 | 2 |
+| ota_cm_ac | 8 | 2 s | 1 to 3 s | 0.3 | 2 |
+| cmfb_ac | 8 | 4 to 7 s | 4 to 6 s | 0.7 | 2 |
+| cmfb_init_ac | 8 | 4 to 6 s | 4 to 5 s | 0.6 | 2 |
+| cmfb_force | 8 | 20 to 21 s | 120 to 125 s | 9.5 | 5 |
+| mdac_settle | 4 | 193 to 224 s |  | 14.1 | 5 |
+| comparator | 30 | 54 to 89 s |  | 33.8 | 4 |
+| threshold_core | 4 | 280 to 292 s |  | 19.2 | 10 |
+| sampler | 2 | 139 to 160 s |  | 5.0 | 5 |
+| ron_sweep | 1 | 3 s |  | 0.1 | 2 |
+| startup | 4 | 271 to 279 s |  | 18.4 | 10 |
+| converter | 45 | 316 to 488 s | 397 to 469 s | 287.3 | 20 |
+| converter_mux | 2 | 371 to 374 s |  | 12.4 | 20 |
 
-The whole CI run took 18.8 minutes of wall time and 145 CPU minutes, of which the signoff
-spec check was 18.7 minutes. That is within the plan's budget of 400 core-minutes and
-60 minutes on 8 cores. The converter decks let ngspice choose its step between phase
-edges, bounded at 0.5 ns. The deck of the tt run at 128.25 LSB from that signoff run was
-run once more outside CI with the bound at 0.1 ns (schematic). It gave the same code (640),
-a supply current within 0.001% (99.798 uA against 99.797 uA) and the same power
-(124.36 uW), in 217 s against 85 s.
+The analog configurations ran ota_ac (8 runs, 3 to 7 s), cmfb_ac (8 runs, 4 to 8 s) and
+mdac_settle (4 runs, 118 to 125 s) on their extracted blocks, with DRC, LVS and
+extraction taking seconds each.
+
+The whole CI run took 55.8 minutes of wall time, of which the signoff run of the
+models configuration was 53.0 minutes and the three analog configurations together
+2.5 minutes. It is over the aim of 30 minutes on 8 cores by 26 minutes. During
+its first ten minutes the crossing runs (four threads) and for twenty minutes one
+convergence check (one thread) ran beside it on the same machine, so an undisturbed
+run is somewhat shorter. The cost is in the converter decks: 45 runs of the second
+conversion at reltol=1e-5 with the step bounded at 0.25 ns at the fast speed, which a
+looser solver made stop at random slot starts (doc/notes, the supply node note). The
+slow decks keep a 2 ns bound. The convergence check for it: the slow run at ff_hot and
+499.25 LSB from this CI run was repeated outside CI with the bound at 0.5 ns and gave
+the same code (1007, -4 LSB) and the same power (47.039 uW against 47.038 uW), in 971 s
+on a loaded machine.
 
 ## Repository
 
 | Path | Content |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE; adc_core.sp is the top netlist |
+| layout/ | Magic Tcl scripts of the drawn blocks (OTA, CMFB, capacitor array) |
 | rtl/ | sequencer.sv and its d_cosim wrapper |
 | benches/ | ngspice decks |
 | adcmeasure/ | Python measurements |
-| signoff/ | configuration, locked limits, pending list |
-| tests/ | Python tests, the sequencer testbench, planted faults (tests/faults) |
-| doc/ | design notes, block pages, design review, design failures (doc/notes) |
+| signoff/ | configurations, locked limits, pending list |
+| crossings/ | the configuration and report script of the crossing runs (outside CI) |
+| tests/ | Python tests and their cases, the sequencer testbench, planted faults (tests/faults) |
+| doc/ | design notes, block pages, design review, crossings, mismatch, design failures (doc/notes), plots |

@@ -6,50 +6,50 @@ the corners where process, supply, temperature and the passives pull apart, and
 held to the specification's limits. These runs are outside CI. The table is
 written by crossings/report.py from the run named below.
 
-Run: `make crossings` on commit e8eef01, 2026-12-22.
+Run: `make crossings` on commit f1839c1 with local changes, 2026-12-23.
 
 | Block | Bench | Crossing | Figure | Value | Limit | Result |
 |---|---|---|---|---|---|---|
 | OTA and bias | ota_ac | ss_cold_fast_passives slow=0 | loop_gain_db | 64.8344 | at least 60 dB | met |
 | OTA and bias | ota_ac | ss_cold_fast_passives slow=1 | loop_gain_db | 73.7308 | at least 60 dB | met |
-| OTA and bias | ota_ac | ff_low_hot slow=0 | loop_gain_db | 64.9369 | at least 60 dB | met |
-| OTA and bias | ota_ac | ff_low_hot slow=1 | loop_gain_db | 65.0729 | at least 60 dB | met |
+| OTA and bias | ota_ac | ff_low_hot slow=0 | loop_gain_db | 64.937 | at least 60 dB | met |
+| OTA and bias | ota_ac | ff_low_hot slow=1 | loop_gain_db | 65.073 | at least 60 dB | met |
 | OTA and bias | ota_ac | ff_high_cold slow=0 | loop_gain_db | 69.1553 | at least 60 dB | met |
-| OTA and bias | ota_ac | ff_high_cold slow=1 | loop_gain_db | 71.1683 | at least 60 dB | met |
+| OTA and bias | ota_ac | ff_high_cold slow=1 | loop_gain_db | 71.1684 | at least 60 dB | met |
 | OTA and bias | ota_ac | ss_high_hot slow=0 | loop_gain_db | 66.1059 | at least 60 dB | met |
-| OTA and bias | ota_ac | ss_high_hot slow=1 | loop_gain_db | 69.808 | at least 60 dB | met |
-| OTA and bias | ota_ac | ff_hot_slow_passives slow=0 | loop_gain_db | 65.2522 | at least 60 dB | met |
-| OTA and bias | ota_ac | ff_hot_slow_passives slow=1 | loop_gain_db | 64.5493 | at least 60 dB | met |
-| OTA and bias | ota_ac | ss_cold_fast_passives slow=0 | phase_margin_deg | 103.413 | at least 55 deg | met |
-| OTA and bias | ota_ac | ss_cold_fast_passives slow=1 | phase_margin_deg | 95.1708 | at least 55 deg | met |
-| OTA and bias | ota_ac | ff_low_hot slow=0 | phase_margin_deg | 83.9554 | at least 55 deg | met |
-| OTA and bias | ota_ac | ff_low_hot slow=1 | phase_margin_deg | 76.8551 | at least 55 deg | met |
-| OTA and bias | ota_ac | ff_high_cold slow=0 | phase_margin_deg | 81.4886 | at least 55 deg | met |
-| OTA and bias | ota_ac | ff_high_cold slow=1 | phase_margin_deg | 77.4459 | at least 55 deg | met |
-| OTA and bias | ota_ac | ss_high_hot slow=0 | phase_margin_deg | 87.5814 | at least 55 deg | met |
-| OTA and bias | ota_ac | ss_high_hot slow=1 | phase_margin_deg | 81.8653 | at least 55 deg | met |
-| OTA and bias | ota_ac | ff_hot_slow_passives slow=0 | phase_margin_deg | 81.2645 | at least 55 deg | met |
-| OTA and bias | ota_ac | ff_hot_slow_passives slow=1 | phase_margin_deg | 72.9589 | at least 55 deg | met |
-| CMFB | cmfb_ac | ss_cold_fast_passives slow=0 | phase_margin_deg | 111.213 | at least 45 deg | met |
-| CMFB | cmfb_ac | ss_cold_fast_passives slow=0 | phase_margin_deg | 104.288 | at least 45 deg | met |
-| CMFB | cmfb_ac | ss_cold_fast_passives slow=1 | phase_margin_deg | 111.337 | at least 45 deg | met |
-| CMFB | cmfb_ac | ss_cold_fast_passives slow=1 | phase_margin_deg | 109.094 | at least 45 deg | met |
-| CMFB | cmfb_ac | ff_low_hot slow=0 | phase_margin_deg | 102.25 | at least 45 deg | met |
-| CMFB | cmfb_ac | ff_low_hot slow=0 | phase_margin_deg | 98.1527 | at least 45 deg | met |
-| CMFB | cmfb_ac | ff_low_hot slow=1 | phase_margin_deg | 104.518 | at least 45 deg | met |
-| CMFB | cmfb_ac | ff_low_hot slow=1 | phase_margin_deg | 102.57 | at least 45 deg | met |
-| CMFB | cmfb_ac | ff_high_cold slow=0 | phase_margin_deg | 103.45 | at least 45 deg | met |
-| CMFB | cmfb_ac | ff_high_cold slow=0 | phase_margin_deg | 100.137 | at least 45 deg | met |
-| CMFB | cmfb_ac | ff_high_cold slow=1 | phase_margin_deg | 105.786 | at least 45 deg | met |
-| CMFB | cmfb_ac | ff_high_cold slow=1 | phase_margin_deg | 104.237 | at least 45 deg | met |
-| CMFB | cmfb_ac | ss_high_hot slow=0 | phase_margin_deg | 103.471 | at least 45 deg | met |
-| CMFB | cmfb_ac | ss_high_hot slow=0 | phase_margin_deg | 101.226 | at least 45 deg | met |
-| CMFB | cmfb_ac | ss_high_hot slow=1 | phase_margin_deg | 105.567 | at least 45 deg | met |
-| CMFB | cmfb_ac | ss_high_hot slow=1 | phase_margin_deg | 104.839 | at least 45 deg | met |
-| CMFB | cmfb_ac | ff_hot_slow_passives slow=0 | phase_margin_deg | 101.702 | at least 45 deg | met |
-| CMFB | cmfb_ac | ff_hot_slow_passives slow=0 | phase_margin_deg | 99.5496 | at least 45 deg | met |
-| CMFB | cmfb_ac | ff_hot_slow_passives slow=1 | phase_margin_deg | 104.358 | at least 45 deg | met |
-| CMFB | cmfb_ac | ff_hot_slow_passives slow=1 | phase_margin_deg | 103.657 | at least 45 deg | met |
+| OTA and bias | ota_ac | ss_high_hot slow=1 | loop_gain_db | 69.8081 | at least 60 dB | met |
+| OTA and bias | ota_ac | ff_hot_slow_passives slow=0 | loop_gain_db | 65.2523 | at least 60 dB | met |
+| OTA and bias | ota_ac | ff_hot_slow_passives slow=1 | loop_gain_db | 64.5496 | at least 60 dB | met |
+| OTA and bias | ota_ac | ss_cold_fast_passives slow=0 | phase_margin_deg | 103.166 | at least 55 deg | met |
+| OTA and bias | ota_ac | ss_cold_fast_passives slow=1 | phase_margin_deg | 95.0853 | at least 55 deg | met |
+| OTA and bias | ota_ac | ff_low_hot slow=0 | phase_margin_deg | 83.8727 | at least 55 deg | met |
+| OTA and bias | ota_ac | ff_low_hot slow=1 | phase_margin_deg | 76.8269 | at least 55 deg | met |
+| OTA and bias | ota_ac | ff_high_cold slow=0 | phase_margin_deg | 81.4331 | at least 55 deg | met |
+| OTA and bias | ota_ac | ff_high_cold slow=1 | phase_margin_deg | 77.4256 | at least 55 deg | met |
+| OTA and bias | ota_ac | ss_high_hot slow=0 | phase_margin_deg | 87.5141 | at least 55 deg | met |
+| OTA and bias | ota_ac | ss_high_hot slow=1 | phase_margin_deg | 81.8416 | at least 55 deg | met |
+| OTA and bias | ota_ac | ff_hot_slow_passives slow=0 | phase_margin_deg | 81.2224 | at least 55 deg | met |
+| OTA and bias | ota_ac | ff_hot_slow_passives slow=1 | phase_margin_deg | 72.9445 | at least 55 deg | met |
+| CMFB | cmfb_ac | ss_cold_fast_passives slow=0 | phase_margin_deg | 111.223 | at least 45 deg | met |
+| CMFB | cmfb_ac | ss_cold_fast_passives slow=0 | phase_margin_deg | 104.299 | at least 45 deg | met |
+| CMFB | cmfb_ac | ss_cold_fast_passives slow=1 | phase_margin_deg | 111.342 | at least 45 deg | met |
+| CMFB | cmfb_ac | ss_cold_fast_passives slow=1 | phase_margin_deg | 109.099 | at least 45 deg | met |
+| CMFB | cmfb_ac | ff_low_hot slow=0 | phase_margin_deg | 102.255 | at least 45 deg | met |
+| CMFB | cmfb_ac | ff_low_hot slow=0 | phase_margin_deg | 98.1578 | at least 45 deg | met |
+| CMFB | cmfb_ac | ff_low_hot slow=1 | phase_margin_deg | 104.519 | at least 45 deg | met |
+| CMFB | cmfb_ac | ff_low_hot slow=1 | phase_margin_deg | 102.572 | at least 45 deg | met |
+| CMFB | cmfb_ac | ff_high_cold slow=0 | phase_margin_deg | 103.454 | at least 45 deg | met |
+| CMFB | cmfb_ac | ff_high_cold slow=0 | phase_margin_deg | 100.141 | at least 45 deg | met |
+| CMFB | cmfb_ac | ff_high_cold slow=1 | phase_margin_deg | 105.787 | at least 45 deg | met |
+| CMFB | cmfb_ac | ff_high_cold slow=1 | phase_margin_deg | 104.239 | at least 45 deg | met |
+| CMFB | cmfb_ac | ss_high_hot slow=0 | phase_margin_deg | 103.476 | at least 45 deg | met |
+| CMFB | cmfb_ac | ss_high_hot slow=0 | phase_margin_deg | 101.232 | at least 45 deg | met |
+| CMFB | cmfb_ac | ss_high_hot slow=1 | phase_margin_deg | 105.569 | at least 45 deg | met |
+| CMFB | cmfb_ac | ss_high_hot slow=1 | phase_margin_deg | 104.841 | at least 45 deg | met |
+| CMFB | cmfb_ac | ff_hot_slow_passives slow=0 | phase_margin_deg | 101.705 | at least 45 deg | met |
+| CMFB | cmfb_ac | ff_hot_slow_passives slow=0 | phase_margin_deg | 99.5531 | at least 45 deg | met |
+| CMFB | cmfb_ac | ff_hot_slow_passives slow=1 | phase_margin_deg | 104.359 | at least 45 deg | met |
+| CMFB | cmfb_ac | ff_hot_slow_passives slow=1 | phase_margin_deg | 103.658 | at least 45 deg | met |
 | bootstrap and residue switch | ron_sweep | ss_cold_fast_passives | ron_max_kohm | 3.13096 | at most 7 kOhm | met |
 | bootstrap and residue switch | ron_sweep | ff_low_hot | ron_max_kohm | 2.73454 | at most 7 kOhm | met |
 | bootstrap and residue switch | ron_sweep | ff_high_cold | ron_max_kohm | 1.5722 | at most 7 kOhm | met |
