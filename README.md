@@ -168,7 +168,7 @@ in as schematics through the bench's own `.include` lines.
 |---|---|---|
 | ota_ac | OTA, CMFB, bias, amplify-phase caps and switches | loop_gain_db, phase_margin_deg |
 | ota_unity_ac | the same in the hold and the track configuration | phase_margin_deg for each |
-| ota_cm_ac | the OTA's first-stage common-mode loop in the amplify configuration | phase_margin_deg after a sign check |
+| ota_cm_ac | the OTA's first-stage common-mode loop in the amplify configuration; the loop lies inside the OTA, so the deck carries its own copy of circuits/ota.sp with the load gates brought out as the break, plus the drawn layout's wiring as loads, which must be kept in step with the block by hand | phase_margin_deg after a sign check |
 | cmfb_ac | common-mode loop through the SC CMFB | phase_margin_deg after a sign check |
 | cmfb_init_ac | common-mode loop of the CMFB start-up amplifier in the power-up wait | phase_margin_deg after a sign check |
 | cmfb_force | start from outputs forced near 0 V and near VDD, summing nodes on the IP's wait-state switches | cm_error_mv |
