@@ -1,0 +1,154 @@
+// Real-number model of the cyclic ADC's 1.5-bit stage and of a whole conversion.
+// Every figure of the stage (capacitors, OTA gain, offset, settling, comparator
+// thresholds, reference and noise) is a parameter of one corner, loaded from the
+// file that the model bench's transistor runs write. Nothing is trimmed. The
+// defaults are an ideal stage, so a model with no file loaded converts exactly.
+
+`timescale 1ns/1ps
+
+package adc_model;
+
+  localparam int BITS = 10;
+  localparam int CODES = 1 << BITS;
+
+  // corner parameters, ideal defaults
+  real cs_ff            = 200.0;
+  real cf_ff            = 200.0;
+  real cp_ff            = 0.0;
+  real ota_gain_fast_db = 300.0;
+  real ota_gain_slow_db = 300.0;
+  real settle_fast      = 0.0;
+  real settle_slow      = 0.0;
+  real vref_v           = 0.6;
+  real vos_mv           = 0.0;
+  real vth_hi_mv        = 150.0;
+  real vth_lo_mv        = -150.0;
+  real noise_sample_vrms  = 0.0;
+  real noise_residue_vrms = 0.0;
+
+  int  seed = 1;
+
+  function automatic void set_parameter(input string name, input real value);
+    case (name)
+      "cs_ff":              cs_ff = value;
+      "cf_ff":              cf_ff = value;
+      "cp_ff":              cp_ff = value;
+      "ota_gain_fast_db":   ota_gain_fast_db = value;
+      "ota_gain_slow_db":   ota_gain_slow_db = value;
+      "settle_fast":        settle_fast = value;
+      "settle_slow":        settle_slow = value;
+      "vref_v":             vref_v = value;
+      "vos_mv":             vos_mv = value;
+      "vth_hi_mv":          vth_hi_mv = value;
+      "vth_lo_mv":          vth_lo_mv = value;
+      "noise_sample_vrms":  noise_sample_vrms = value;
+      "noise_residue_vrms": noise_residue_vrms = value;
+      default: ;
+    endcase
+  endfunction
+
+  // Reads "name = value" lines. The transistor runs print more figures than the
+  // model uses, and those are passed over, but a line that does not parse stops
+  // the run, as does a missing file.
+  function automatic void load(input string path);
+    int    fd, count, found;
+    string name;
+    real   value;
+
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "model parameters: cannot open %s", path);
+    found = 0;
+    while (!$feof(fd)) begin
+      count = $fscanf(fd, " %s = %f ", name, value);
+      if (count == 2) begin
+        set_parameter(name, value);
+        found++;
+      end else if (!$feof(fd) || count > 0)
+        $fatal(1, "model parameters: unreadable line in %s", path);
+    end
+    $fclose(fd);
+    if (found == 0) $fatal(1, "model parameters: %s holds no value", path);
+  endfunction
+
+  function automatic real gaussian();
+    return $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  // OTA open-loop gain at a speed
+  function automatic real ota_gain(input bit slow);
+    return 10.0 ** ((slow ? ota_gain_slow_db : ota_gain_fast_db) / 20.0);
+  endfunction
+
+  // Amplify: Cs and Cf charged to v, Cs flips to the DAC, Cf closes the loop.
+  // The feedback factor counts the summing-node parasitic, and finite gain
+  // scales both the signal and the DAC term.
+  function automatic real beta_amplify();
+    return cf_ff / (cs_ff + cf_ff + cp_ff);
+  endfunction
+
+  function automatic real loop_loss(input real beta, input bit slow);
+    return 1.0 / (1.0 + 1.0 / (ota_gain(slow) * beta));
+  endfunction
+
+  function automatic real interstage_gain(input bit slow);
+    return (cs_ff + cf_ff) / cf_ff * loop_loss(beta_amplify(), slow);
+  endfunction
+
+  function automatic real dac_gain(input bit slow);
+    return cs_ff / cf_ff * loop_loss(beta_amplify(), slow);
+  endfunction
+
+  // Hold: both capacitors flip around, so the feedback factor is near 1 and
+  // the offset appears once.
+  function automatic real hold(input real vin, input bit slow);
+    real beta;
+
+    beta = (cs_ff + cf_ff) / (cs_ff + cf_ff + cp_ff);
+    return (vin + noise_sample_vrms * gaussian()) * loop_loss(beta, slow)
+           + vos_mv * 1.0e-3 / beta;
+  endfunction
+
+  // One residue. The settled value is v_final, and the amplify phase ends with
+  // a signed share of the step from the last residue still left.
+  function automatic real residue(input real v, input int d, input bit slow);
+    real v_final, settle;
+
+    v_final = interstage_gain(slow) * v - d * dac_gain(slow) * vref_v
+              + vos_mv * 1.0e-3 / beta_amplify()
+              + noise_residue_vrms * gaussian();
+    settle  = slow ? settle_slow : settle_fast;
+    return v_final + settle * (v_final - v);
+  endfunction
+
+  function automatic int decide(input real v);
+    if (v > vth_hi_mv * 1.0e-3)      return 1;
+    else if (v < vth_lo_mv * 1.0e-3) return -1;
+    else                             return 0;
+  endfunction
+
+  // code from the sum of d_i 2^(10-i), in half-LSB steps
+  function automatic int code_of_sum(input int sum);
+    int code;
+
+    code = (1024 + sum) >>> 1;
+    if (code < 0)         code = 0;
+    if (code > CODES - 1) code = CODES - 1;
+    return code;
+  endfunction
+
+  // whole conversion: ten decisions on V0 to V9
+  function automatic int convert(input real vin, input bit slow);
+    real v;
+    int  d, sum;
+
+    v   = hold(vin, slow);
+    sum = 0;
+    for (int i = 1; i <= BITS; i++) begin
+      d    = decide(v);
+      sum += d * (1 << (BITS - i));
+      if (i < BITS) v = residue(v, d, slow);
+    end
+    return code_of_sum(sum);
+  endfunction
+
+endpackage
