@@ -28,46 +28,49 @@ package adc_model;
 
   int  seed = 1;
 
-  function automatic void set_parameter(input string name, input real value);
-    case (name)
-      "cs_ff":              cs_ff = value;
-      "cf_ff":              cf_ff = value;
-      "cp_ff":              cp_ff = value;
-      "ota_gain_fast_db":   ota_gain_fast_db = value;
-      "ota_gain_slow_db":   ota_gain_slow_db = value;
-      "settle_fast":        settle_fast = value;
-      "settle_slow":        settle_slow = value;
-      "vref_v":             vref_v = value;
-      "vos_mv":             vos_mv = value;
-      "vth_hi_mv":          vth_hi_mv = value;
-      "vth_lo_mv":          vth_lo_mv = value;
-      "noise_sample_vrms":  noise_sample_vrms = value;
-      "noise_residue_vrms": noise_residue_vrms = value;
-      default: ;
-    endcase
+  localparam int PARAMETERS = 13;
+
+  // Returns the parameter's index, or -1 for a figure that the model does not
+  // use. Icarus mishandles a case on strings, hence the chain.
+  function automatic int set_parameter(input string name, input real value);
+    if      (name == "cs_ff")              begin cs_ff = value;              return 0;  end
+    else if (name == "cf_ff")              begin cf_ff = value;              return 1;  end
+    else if (name == "cp_ff")              begin cp_ff = value;              return 2;  end
+    else if (name == "ota_gain_fast_db")   begin ota_gain_fast_db = value;   return 3;  end
+    else if (name == "ota_gain_slow_db")   begin ota_gain_slow_db = value;   return 4;  end
+    else if (name == "settle_fast")        begin settle_fast = value;        return 5;  end
+    else if (name == "settle_slow")        begin settle_slow = value;        return 6;  end
+    else if (name == "vref_v")             begin vref_v = value;             return 7;  end
+    else if (name == "vos_mv")             begin vos_mv = value;             return 8;  end
+    else if (name == "vth_hi_mv")          begin vth_hi_mv = value;          return 9;  end
+    else if (name == "vth_lo_mv")          begin vth_lo_mv = value;          return 10; end
+    else if (name == "noise_sample_vrms")  begin noise_sample_vrms = value;  return 11; end
+    else if (name == "noise_residue_vrms") begin noise_residue_vrms = value; return 12; end
+    return -1;
   endfunction
 
   // Reads "name = value" lines. The transistor runs print more figures than the
-  // model uses, and those are passed over, but a line that does not parse stops
-  // the run, as does a missing file.
+  // model uses, and those are passed over, but a line that does not parse, a
+  // missing file or a missing parameter stops the run.
   function automatic void load(input string path);
-    int    fd, count, found;
+    int    fd, count, index;
     string name;
     real   value;
+    bit [PARAMETERS-1:0] found;
 
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model parameters: cannot open %s", path);
-    found = 0;
+    found = '0;
     while (!$feof(fd)) begin
       count = $fscanf(fd, " %s = %f ", name, value);
       if (count == 2) begin
-        set_parameter(name, value);
-        found++;
+        index = set_parameter(name, value);
+        if (index >= 0) found[index] = 1'b1;
       end else if (!$feof(fd) || count > 0)
         $fatal(1, "model parameters: unreadable line in %s", path);
     end
     $fclose(fd);
-    if (found == 0) $fatal(1, "model parameters: %s holds no value", path);
+    if (!(&found)) $fatal(1, "model parameters: %s lacks some (found %b)", path, found);
   endfunction
 
   function automatic real gaussian();

@@ -1,0 +1,108 @@
+"""The model bench: this corner's transistor runs size the real-number model,
+which then converts a sine at each speed and a ramp for DNL and INL."""
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from . import linearity, records, spectrum
+
+BITS = 10
+SPEEDS = {"fast": 0, "slow": 1}
+SINE_SAMPLES = 4096
+# prime, so every sample falls on its own phase; 124.5 kHz at 250 kS/s, 15.6 kHz at 31.25 kS/s
+SINE_CYCLES = 2039
+RAMP_SAMPLES = 1 << 16
+SEED = 1
+MODEL_SOURCES = ["model/adc_model.sv", "model/converter_tb.sv"]
+
+
+def run(command, folder, log_name):
+    """Runs one step with its output kept in the run folder; a failed step stops the bench."""
+    with open(os.path.join(folder, log_name), "w") as log:
+        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        log.write(result.stdout)
+    if result.returncode != 0:
+        raise records.RecordError(f"{' '.join(command)} exited with {result.returncode}, see {log_name}")
+    # vvp reports some run-time faults and carries on with exit status 0
+    if "VVP ERROR" in result.stdout:
+        raise records.RecordError(f"{' '.join(command)} reported an error, see {log_name}")
+    return result.stdout
+
+
+def model_gain(output):
+    found = re.findall(r"^interstage_gain = (\S+)$", output, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise records.RecordError("the model printed no interstage gain")
+    return records._number(found[0], "model output")
+
+
+def gain_agreement_pct(model, transistors):
+    """Largest relative difference over the speeds, in percent."""
+    if not model or set(model) != set(transistors):
+        raise ValueError("model and transistor gains must cover the same speeds")
+    return max(100.0 * abs(model[speed] / transistors[speed] - 1.0) for speed in model)
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise records.RecordError("SIGNOFF_DIR is not set")
+
+    # transistor runs of this corner
+    run([sys.executable, "model/extract.py"], folder, "extract.log")
+    params_path = os.path.join(folder, "model_params.txt")
+    params = records.read_pairs(params_path, ["gain_fast", "gain_slow", "noise_input_vrms"])
+
+    binary = os.path.join(folder, "converter_model")
+    run(["iverilog", "-g2012", "-o", binary] + MODEL_SOURCES, folder, "iverilog.log")
+
+    figures = {}
+    gains = {}
+    worst_dnl = worst_inl = 0.0
+    for speed, pin in SPEEDS.items():
+        common = [binary, f"+params={params_path}", f"+slow={pin}", f"+seed={SEED}"]
+
+        sine_path = os.path.join(folder, f"sine_{speed}.txt")
+        output = run(["vvp", "-n"] + common + ["+mode=sine", f"+samples={SINE_SAMPLES}",
+                                               f"+cycles={SINE_CYCLES}", f"+out={sine_path}"],
+                     folder, f"sine_{speed}.log")
+        gains[speed] = model_gain(output)
+        codes = records.read_column(sine_path)
+        if len(codes) != SINE_SAMPLES:
+            raise records.RecordError(f"{sine_path}: {len(codes)} codes, {SINE_SAMPLES} expected")
+        if spectrum.fundamental_bin(codes) != SINE_CYCLES:
+            raise records.RecordError(f"{sine_path}: the fundamental is not in bin {SINE_CYCLES}")
+        figures[f"sndr_{speed}_db"] = spectrum.sndr_db(codes)
+        figures[f"sfdr_{speed}_db"] = spectrum.sfdr_db(codes)
+
+        ramp_path = os.path.join(folder, f"ramp_{speed}.txt")
+        run(["vvp", "-n"] + common + ["+mode=ramp", f"+samples={RAMP_SAMPLES}", f"+out={ramp_path}"],
+            folder, f"ramp_{speed}.log")
+        dnl, inl = linearity.dnl_inl(records.read_column(ramp_path), BITS)
+        np.savetxt(os.path.join(folder, f"linearity_{speed}.txt"), np.column_stack([dnl, inl]), fmt="%.4f")
+        worst_dnl = max(worst_dnl, abs(linearity.largest(dnl)))
+        worst_inl = max(worst_inl, abs(linearity.largest(inl)))
+
+    transistors = {speed: params[f"gain_{speed}"] for speed in SPEEDS}
+    for speed in SPEEDS:
+        print(f"gain_model_{speed} = {gains[speed]:.6f}")
+        print(f"gain_transistors_{speed} = {transistors[speed]:.6f}")
+    print(f"gain_agreement_pct = {gain_agreement_pct(gains, transistors):.4f}")
+    for name in ("sndr_fast_db", "sndr_slow_db", "sfdr_fast_db", "sfdr_slow_db"):
+        print(f"{name} = {figures[name]:.2f}")
+    print(f"dnl_lsb = {worst_dnl:.3f}")
+    print(f"inl_lsb = {worst_inl:.3f}")
+    # ngspice has no periodic noise analysis, so this is a .noise estimate
+    print(f"noise_input_estimate_uvrms = {1e6 * params['noise_input_vrms']:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (records.RecordError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
