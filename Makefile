@@ -10,7 +10,7 @@ RTL      := rtl/sequencer.sv
 COSIM    := $(BUILD)/rtl/sequencer
 TB       := $(BUILD)/rtl/sequencer_tb
 
-.PHONY: all setup rtl layout pytest sequencer-test signoff test convert crossings clean
+.PHONY: all setup rtl layout pytest sequencer-test sequencer-model signoff test convert crossings clean
 
 all: rtl layout
 
@@ -31,6 +31,10 @@ $(TB): tests/sequencer/sequencer_tb.sv $(RTL)
 sequencer-test: $(TB)
 	vvp -n $(TB) | tee $(BUILD)/rtl/sequencer_tb.log
 	grep -q '^failures = 0$$' $(BUILD)/rtl/sequencer_tb.log
+
+# sequencer driving the stage model, the bench behind the sequencer rows
+sequencer-model:
+	SIGNOFF_DIR=$(BUILD)/sequencer benches/sequencer.sh
 
 # drawn blocks, Magic Tcl on the kit's device generators
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
