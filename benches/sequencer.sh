@@ -28,6 +28,11 @@ for run in ideal tt; do
         echo "sequencer: the $run run stopped" >&2
         exit 1
     fi
+    # vvp reports some run-time faults and carries on with exit status 0
+    if grep -q "VVP ERROR" "$work/$run.log"; then
+        echo "sequencer: the $run run reported a simulator error" >&2
+        exit 1
+    fi
     grep -E '^(FAIL|UNKNOWN|STAGE) ' "$work/$run.log" | sed "s/^/$run: /" >&2
 done
 

@@ -8,6 +8,7 @@ module sequencer_model_tb;
   import adc_model::settle_fast, adc_model::settle_slow, adc_model::vref_v, adc_model::vos_mv;
   import adc_model::vth_hi_mv, adc_model::vth_lo_mv;
   import adc_model::noise_sample_vrms, adc_model::noise_residue_vrms;
+  import adc_model::load;
 
   localparam real     LSB           = 1.2 / 1024.0;
   localparam realtime HALF_FAST     = 20.0;
@@ -332,42 +333,8 @@ module sequencer_model_tb;
 
   // Model parameters
 
-  // adc_model::load matches names with a case on a string, which Icarus 13
-  // compares as a zero-width vector, so every value lands on cs_ff. We read
-  // the file here instead, with the same checks, and write the figures by name.
   task automatic load_parameters(input string path);
-    int    fd, count, found;
-    string name;
-    real   value;
-
-    fd = $fopen(path, "r");
-    if (fd == 0) $fatal(1, "cannot open %s", path);
-    found = 0;
-    while (!$feof(fd)) begin
-      count = $fscanf(fd, " %s = %f ", name, value);
-      if (count != 2) begin
-        if (!$feof(fd) || count > 0) $fatal(1, "unreadable line in %s", path);
-      end else begin
-        found++;
-        if      (name == "cs_ff")              cs_ff = value;
-        else if (name == "cf_ff")              cf_ff = value;
-        else if (name == "cp_ff")              cp_ff = value;
-        else if (name == "ota_gain_fast_db")   ota_gain_fast_db = value;
-        else if (name == "ota_gain_slow_db")   ota_gain_slow_db = value;
-        else if (name == "settle_fast")        settle_fast = value;
-        else if (name == "settle_slow")        settle_slow = value;
-        else if (name == "vref_v")             vref_v = value;
-        else if (name == "vos_mv")             vos_mv = value;
-        else if (name == "vth_hi_mv")          vth_hi_mv = value;
-        else if (name == "vth_lo_mv")          vth_lo_mv = value;
-        else if (name == "noise_sample_vrms")  noise_sample_vrms = value;
-        else if (name == "noise_residue_vrms") noise_residue_vrms = value;
-        else found--;
-      end
-    end
-    $fclose(fd);
-    if (found != 13) $fatal(1, "%s holds %0d of the 13 model parameters", path, found);
-
+    load(path);
     $display("model: cs_ff %g, cf_ff %g, cp_ff %g, ota_gain_fast_db %g, ota_gain_slow_db %g",
              cs_ff, cf_ff, cp_ff, ota_gain_fast_db, ota_gain_slow_db);
     $display("model: settle_fast %g, settle_slow %g, vref_v %g, vos_mv %g, vth_hi_mv %g, vth_lo_mv %g",

@@ -44,7 +44,7 @@ The sequence is as follows. rst_n is driven low at time 0 and released at 301 ns
 
 A run with no parameter file uses the package's ideal defaults. A second run loads tests/cases/model_params_tt.txt. Its figures are typed-in test values, chosen to look like a typical corner, and are not the output of any transistor run. The file holds only `name = value` lines because that is all the loader reads.
 
-Note that `adc_model::load` matches parameter names with a `case` on a string, which Icarus 13 compares as a zero-width vector. Every line then lands on cs_ff, and after the typical file cs_ff is 2.5e-4 fF. Until the package is changed, the testbench reads the file itself with the same checks (a missing file and an unreadable line stop the run) and writes all 13 figures into the package by name. It stops when one of them is missing.
+The file is read by `adc_model::load`, the loader that the model bench uses too. A missing file, an unreadable line or a missing parameter stops the run.
 
 ## Running it
 
