@@ -94,6 +94,10 @@ let vinp_dc = 0.6 + vin_lsb*1.2/1024/2
 let vinn_dc = 0.6 - vin_lsb*1.2/1024/2
 let power = -1e6*(vdd_value*i_vdd + 0.9*i_refp + 0.3*i_refn + vinp_dc*i_inp + vinn_dc*i_inn)
 echo "power_uw = $&power"
+let iref = -1e6*i_refp
+echo "vrefp_current_ua = $&iref"
+let iin = -1e6*i_inp
+echo "vinp_current_ua = $&iin"
 
 * Output difference late in the power-up wait, where set A's Cs close the OTA
 * around a zero input. It is the OTA offset over the loop's feedback factor.
