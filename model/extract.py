@@ -1,0 +1,386 @@
+#!/usr/bin/env python3
+"""Parameters of the real-number model from transistor runs at one corner."""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from adcmeasure import modelparams as mp  # noqa: E402
+from adcmeasure.records import RecordError  # noqa: E402
+
+DECKS = os.path.join(ROOT, "benches", "model")
+EDGE = 1e-9
+
+# Noise is integrated from here up. Lower frequencies act as a slowly moving offset
+# within a record, and below about 1 kHz the leakage of the floating summing node,
+# which the real loop never sees, starts to shape the spectrum.
+NOISE_LOW_HZ = 1e3
+NOISE_TEMP = 85.0
+
+# differential inputs of the MDAC points and the decision that set B amplifies with
+POINTS = [("a", 0.16, 1), ("b", 0.30, 1), ("c", -0.16, -1)]
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RecordError(f"not set: {', '.join(missing)}")
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ[name]):
+            raise RecordError(f"{name}: no file {os.environ[name]}")
+    return {name: os.environ[name] for name in names}
+
+
+def write_spiceinit(folder):
+    """The kit's .spiceinit with its paths spelled out, on one thread."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise RecordError("PDK_ROOT is not set")
+    kit = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    try:
+        with open(kit) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise RecordError(f"{kit}: {error.strerror}") from None
+    text = text.replace("$PDK_ROOT", pdk_root).replace("$PDK", "ihp-sg13g2")
+    if "osdi" not in text:
+        raise RecordError(f"{kit} loads no OSDI model")
+    path = os.path.join(folder, ".spiceinit")
+    with open(path, "w") as handle:
+        handle.write(text + "\nset num_threads=1\nset ng_nomodcheck\n")
+    return path
+
+
+class Runner:
+    """Runs one deck at a time, each in a folder of its own under the run folder."""
+
+    def __init__(self, env):
+        self.env = env
+        self.folder = env["SIGNOFF_DIR"]
+        self.spiceinit = write_spiceinit(self.folder)
+        self.times = {}
+
+    def run(self, name, body, params=None, csparams=None, core=False, temp=None):
+        folder = os.path.join(self.folder, name)
+        os.makedirs(folder, exist_ok=True)
+        shutil.copy(self.spiceinit, os.path.join(folder, ".spiceinit"))
+        lines = [f"model bench {name}",
+                 f".include {self.env['SIGNOFF_HEADER']}",
+                 f".include {self.env['SIGNOFF_NETLIST']}"]
+        if core:
+            lines.append(f".include {os.path.join(ROOT, 'circuits', 'adc_core.sp')}")
+        if temp is not None:
+            lines.append(f".temp {temp:g}")
+        for key, value in (params or {}).items():
+            lines.append(f".param {key}={value}")
+        for key, value in (csparams or {}).items():
+            lines.append(f".csparam {key}={value}")
+        lines += body
+        lines.append(".end")
+        deck = os.path.join(folder, f"{name}.sp")
+        with open(deck, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+
+        start = time.monotonic()
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True)
+        self.times[name] = time.monotonic() - start
+        with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+            handle.write(result.stdout)
+        if result.returncode != 0:
+            raise RecordError(f"{name}: ngspice exited with {result.returncode}")
+        mp.check_log(result.stdout, name)
+        return folder
+
+
+# Capacitor array
+
+def capacitors(runner, env):
+    with open(env["SIGNOFF_HEADER"]) as handle:
+        library, section, temp = mp.header_corner(handle.read())
+    model = mp.cmim_model(library, section)
+    with open(env["SIGNOFF_NETLIST"]) as handle:
+        pairs = mp.subckt_capacitors(handle.read(), "mdac_caps", model, temp)
+
+    sides = {side: mp.set_capacitors(pairs, side, "a") for side in ("p", "n")}
+    set_b = mp.set_capacitors(pairs, "p", "b")
+    halves_b = [mp.between(pairs, "sb_p", [f"cb{k}_p"]) for k in (1, 2)]
+    halves_a = [mp.between(pairs, "sa_p", [f"ca{k}_p"]) for k in (1, 2)]
+
+    # The same array in ngspice, so a misread netlist or kit model cannot pass.
+    folder = runner.run("caps", [f".include {DECKS}/caps.sp"])
+    simulated = mp.read_results(os.path.join(folder, "caps.txt"), ["cs_p", "cf_p", "cs_n", "cf_n"])
+    for side in ("p", "n"):
+        for index, name in enumerate(("cs", "cf")):
+            read = sides[side][index]
+            check = simulated[f"{name}_{side}"]
+            if abs(read / check - 1) > 1e-4:
+                raise RecordError(f"{name}_{side}: {read:.5e} F from the netlist, {check:.5e} F in ngspice")
+
+    cs = (sides["p"][0] + sides["n"][0]) / 2
+    cf = (sides["p"][1] + sides["n"][1]) / 2
+    total_a = sum(halves_a) + sides["p"][1]
+    total_b = sum(halves_b) + set_b[1]
+    return {"cs": cs, "cf": cf,
+            "weights_a": [halves_a[0] / total_a, halves_a[1] / total_a, sides["p"][1] / total_a],
+            "weights_b": [halves_b[0] / total_b, halves_b[1] / total_b, set_b[1] / total_b]}
+
+
+# Held-phase runs
+
+AMPLIFY = {"a_res_f": 1, "a_sum": 1, "a_d1p": 1, "a_d2n": 1, "b_ref": 1, "b_res_s": 1}
+TRACK = {"a_in": 1, "a_ref": 1, "b_sum": 1, "b_res_s": 1}
+PHASES = ["a_in", "a_res_s", "a_res_f", "a_sum", "a_ref", "a_d1p", "a_d1n", "a_d2p", "a_d2n",
+          "b_res_s", "b_sum", "b_ref"]
+
+
+def held_params(levels, slow, caps):
+    params = {name: levels.get(name, 0) for name in PHASES}
+    params["slow"] = slow
+    for prefix, weights in (("wa", caps["weights_a"]), ("wb", caps["weights_b"])):
+        for suffix, weight in zip(("cs1", "cs2", "cf"), weights):
+            params[f"{prefix}_{suffix}"] = f"{weight:.9f}"
+    return params
+
+
+def amplify_ac(runner, caps, slow):
+    name = f"ac_{'slow' if slow else 'fast'}"
+    folder = runner.run(name, [f".include {DECKS}/held.sp", f".include {DECKS}/held_ac.sp"],
+                        held_params(AMPLIFY, slow, caps))
+    names = ["out_difference", "temp_c", "gain_re", "gain_im", "v_sum_re", "v_sum_im", "v_out_re",
+             "v_out_im", "v_ota_re", "v_ota_im", "i_ota_re", "i_ota_im"]
+    r = mp.read_results(os.path.join(folder, "ac.txt"), names)
+    gain = complex(r["gain_re"], r["gain_im"])
+    if gain.real <= 0:
+        raise RecordError(f"{name}: the OTA gain has the wrong sign at 10 Hz ({gain:.4g})")
+    cp = mp.summing_parasitic(100e3, complex(r["v_sum_re"], r["v_sum_im"]),
+                              complex(r["v_out_re"], r["v_out_im"]), complex(r["v_ota_re"], r["v_ota_im"]),
+                              complex(r["i_ota_re"], r["i_ota_im"]), caps["cs"], caps["cf"])
+    # Open-loop at DC, so the output difference is the offset times the gain. It
+    # must stay in the linear range for that to hold.
+    if abs(r["out_difference"]) > 0.2:
+        raise RecordError(f"{name}: output difference of {r['out_difference']:.3f} V at the operating point")
+    return {"gain_db": 20 * math.log10(abs(gain)), "cp": cp,
+            "vos": mp.input_offset(r["out_difference"], abs(gain))}
+
+
+def held_noise(runner, caps, levels, slow, held_set, name):
+    body = [f"Bheld held 0 v=v(held_{held_set})",
+            f".include {DECKS}/held.sp", f".include {DECKS}/held_noise.sp"]
+    folder = runner.run(name, body, held_params(levels, slow, caps), {"noise_low": NOISE_LOW_HZ},
+                        temp=NOISE_TEMP)
+    r = mp.read_results(os.path.join(folder, "noise.txt"), ["temp_c", "noise_vrms"])
+    if abs(r["temp_c"] - NOISE_TEMP) > 1e-6:
+        raise RecordError(f"{name}: ran at {r['temp_c']} C, not {NOISE_TEMP} C")
+    if not r["noise_vrms"] > 0:
+        raise RecordError(f"{name}: no noise")
+    return r["noise_vrms"]
+
+
+def resistor_noise_check(runner):
+    """The poly resistors must make thermal noise, or the ladder and bias would read quiet."""
+    folder = runner.run("rnoise", [f".include {DECKS}/rnoise.sp"], temp=NOISE_TEMP)
+    r = mp.read_results(os.path.join(folder, "rnoise.txt"), ["temp_c", "resistance", "density"])
+    expected = math.sqrt(4 * mp.BOLTZMANN * (r["temp_c"] + 273.15) * r["resistance"])
+    ratio = r["density"] / expected
+    if not 0.9 < ratio < 1.5:
+        raise RecordError(f"rppd noise is {ratio:.3f} times its thermal noise")
+    return ratio
+
+
+# MDAC transients
+
+class Schedule:
+    """Phase intervals of the sequencer for the power-up wait and a list of points,
+    each a track, the hold slot and set B's amplify slot stretched by `stretch`."""
+
+    def __init__(self, wait_hc, hc, stretch, points):
+        self.intervals = {}
+        self.times = {}
+        self.inputs = []
+        c0 = 64 * wait_hc
+
+        # power-up wait, with set A's Cs closed around the OTA after four clocks
+        self.add("a_ref", 0, c0 - 56 * wait_hc)
+        self.add("b_sum", 0, c0 - 56 * wait_hc)
+        self.add("b_ref", 0, c0 - 5 * wait_hc)
+        self.add("a_d1p", 0, c0 - 55 * wait_hc)
+        self.add("a_d2n", 0, c0 - 55 * wait_hc)
+        self.add("a_res_s", c0 - 54 * wait_hc, c0 - 4 * wait_hc)
+        self.add("a_sum", c0 - 53 * wait_hc, c0 - 3 * wait_hc)
+        self.add("cm_init", 0, c0 + 84 * wait_hc)
+
+        # The first track is whole and on the wait's grid. Later ones are ten
+        # half-clocks, ample for the input switches and the closed loop on set B.
+        start = c0
+        for index, (name, vin, d) in enumerate(points):
+            unit, length = (wait_hc, 90) if index == 0 else (hc, 10)
+            s0 = start + length * unit
+            s1 = s0 + 11 * hc
+            end = s1 + 11 * hc + stretch
+            self.add("a_ref", start - 2 * wait_hc if index == 0 else start, s0 - 2 * unit)
+            self.add("a_in", start + unit, s0 - unit)
+            self.add("b_sum", start - 4 * wait_hc if index == 0 else start, s0)
+            self.add("b_res_s", start + 3 * unit, s0 + 11 * hc)
+
+            # hold slot, set B samples V0
+            self.add("a_res_f", s0, end)
+            self.add("a_res_s", s0, end)
+            self.add("a_sum", s0 + hc, s1)
+            self.add("b_ref", s0 + hc, s0 + 9 * hc)
+            self.add("strobe_odd", s0 + 10 * hc, s1 + hc)
+
+            # amplify slot, set A samples V1
+            dac = {1: ("b_d1p", "b_d2p"), 0: ("b_d1p", "b_d2n"), -1: ("b_d1n", "b_d2n")}[d]
+            self.add("b_sum", s1 + hc, end)
+            for phase in dac:
+                self.add(phase, s1 + hc, end)
+            self.add("a_ref", s1 + hc, s1 + 9 * hc + stretch)
+            self.add("strobe_even", s1 + 10 * hc + stretch, end + hc)
+
+            # a new input arrives while the input switches are open
+            self.inputs.append((0.0 if index == 0 else s1_before + 2 * hc, vin))
+            self.times[name] = (d, s0 + 9 * hc, s1 + 9 * hc, s1 + 9 * hc + stretch)
+            s1_before = s1
+            start = end
+        self.stop = s1 + 10 * hc + stretch
+        self.add("cm_p1", 0, self.stop + hc)
+
+    def add(self, phase, begin, end):
+        if end <= begin:
+            raise ValueError(f"{phase}: empty interval")
+        self.intervals.setdefault(phase, []).append((begin, end))
+
+    def pwl(self, phase, ramp):
+        merged = []
+        for begin, end in sorted(self.intervals.get(phase, [])):
+            if merged and begin <= merged[-1][1] + EDGE:
+                merged[-1][1] = max(merged[-1][1], end)
+            else:
+                merged.append([begin, end])
+        points = [(0.0, "0")]
+        for begin, end in merged:
+            if begin == 0:
+                points = [(0.0, "0"), (ramp, "{vdd}")]
+            else:
+                points += [(begin, "0"), (begin + EDGE, "{vdd}")]
+            points += [(end, "{vdd}"), (end + EDGE, "0")]
+        return " ".join(f"{t:.6g} {v}" for t, v in points)
+
+    def input_pwl(self, sign, ramp):
+        points = []
+        for index, (t, vin) in enumerate(self.inputs):
+            level = 0.6 + sign * vin / 2
+            if index == 0:
+                points += [(0.0, 0.0), (ramp, level)]
+            else:
+                points += [(t, previous), (t + EDGE, level)]
+            previous = level
+        return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
+SEQUENCER_PHASES = ["a_in", "a_res_s", "a_res_f", "a_sum", "a_ref", "a_d1p", "a_d1n", "a_d2p", "a_d2n",
+                    "b_res_s", "b_sum", "b_ref", "b_d1p", "b_d1n", "b_d2p", "b_d2n", "strobe_odd",
+                    "strobe_even", "cm_p1", "cm_p2", "cm_init", "bias_slow"]
+
+
+def mdac(runner, caps, slow):
+    ramp = 50e-9
+    if slow:
+        # The power-up wait and the first track run on the fast grid with the slow
+        # bias, which saves a third of the run. Both only bring the bias, the CMFB
+        # and the boost capacitors up, and the points that follow are whole slow
+        # slots. At tt the whole slow wait moved gain_slow by 4e-6 of itself.
+        schedule = Schedule(20e-9, 160e-9, 3360e-9, POINTS[:2])
+        schedule.add("bias_slow", 0, schedule.stop + 160e-9)
+        params = {"t_step": "4n", "t_max": "4n"}
+    else:
+        schedule = Schedule(20e-9, 20e-9, 840e-9, POINTS)
+        params = {"t_step": "1n", "t_max": "1n"}
+    params["t_stop"] = f"{schedule.stop:.6g}"
+
+    body = [f"Vp_{phase} p_{phase} 0 pwl({schedule.pwl(phase, ramp)})" for phase in SEQUENCER_PHASES]
+    body += [f"Vinp vinp_source 0 pwl({schedule.input_pwl(1, ramp)})",
+             f"Vinn vinn_source 0 pwl({schedule.input_pwl(-1, ramp)})",
+             f".include {DECKS}/mdac.sp"]
+    name = f"mdac_{'slow' if slow else 'fast'}"
+    folder = runner.run(name, body, params, core=True)
+    waves = mp.read_waveforms(os.path.join(folder, "mdac.txt"), ["v(xcore.outp)", "v(xcore.outn)"])
+
+    points = {}
+    for point, (d, t_hold, t_short, t_long) in schedule.times.items():
+        values = [mp.differential_at(waves, "v(xcore.outp)", "v(xcore.outn)", t) for t in (t_hold, t_short, t_long)]
+        points[point] = (d, *values)
+    with open(os.path.join(folder, "points.txt"), "w") as handle:
+        for point, (d, v0, short, long_) in points.items():
+            handle.write(f"{point} d={d} v0={v0:.9f} v1_short={short:.9f} v1_long={long_:.9f}\n")
+    return mp.mdac_figures(points, caps["cs"], caps["cf"])
+
+
+# Comparators
+
+def thresholds(runner):
+    folder = runner.run("thresholds", [f".include {DECKS}/thresholds.sp"])
+    r = mp.read_results(os.path.join(folder, "thresholds.txt"), ["low_hi", "high_hi", "low_lo", "high_lo"])
+    return {"hi": mp.bracket_middle(r["low_hi"], r["high_hi"], (0.075, 0.225)),
+            "lo": mp.bracket_middle(r["low_lo"], r["high_lo"], (-0.225, -0.075))}
+
+
+def main():
+    started = time.monotonic()
+    env = environment()
+    runner = Runner(env)
+    values = {}
+
+    caps = capacitors(runner, env)
+    values["cs_ff"] = caps["cs"] * 1e15
+    values["cf_ff"] = caps["cf"] * 1e15
+
+    fast = amplify_ac(runner, caps, 0)
+    slow = amplify_ac(runner, caps, 1)
+    values["cp_ff"] = fast["cp"] * 1e15
+    values["ota_gain_fast_db"] = fast["gain_db"]
+    values["ota_gain_slow_db"] = slow["gain_db"]
+    values["vos_mv"] = fast["vos"] * 1e3
+
+    found = thresholds(runner)
+    values["vth_hi_mv"] = found["hi"] * 1e3
+    values["vth_lo_mv"] = found["lo"] * 1e3
+
+    resistor_noise_check(runner)
+    values["noise_sample_vrms"] = held_noise(runner, caps, TRACK, 0, "a", "noise_track")
+    values["noise_residue_vrms"] = mp.worst(held_noise(runner, caps, AMPLIFY, 0, "b", "noise_amplify_fast"),
+                                            held_noise(runner, caps, AMPLIFY, 1, "b", "noise_amplify_slow"))
+    values["noise_input_vrms"] = mp.input_noise(values["noise_sample_vrms"], values["noise_residue_vrms"])
+
+    figures = mdac(runner, caps, 0)
+    values["gain_fast"] = figures["gain"]
+    values["settle_fast"] = figures["settle"]
+    values["vref_v"] = figures["vref"]
+    figures = mdac(runner, caps, 1)
+    values["gain_slow"] = figures["gain"]
+    values["settle_slow"] = figures["settle"]
+
+    text = mp.format_params(values)
+    with open(os.path.join(env["SIGNOFF_DIR"], "model_params.txt"), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(env["SIGNOFF_DIR"], "run_times.txt"), "w") as handle:
+        for name, seconds in runner.times.items():
+            handle.write(f"{name} {seconds:.1f}\n")
+        handle.write(f"total {time.monotonic() - started:.1f}\n")
+    sys.stdout.write(text)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RecordError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
