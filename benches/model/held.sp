@@ -1,5 +1,5 @@
 * MDAC loop with every phase held at a DC level, for AC and noise runs. Set B's DAC
-* switches stay open, as in the track, hold and first amplify slots.
+* switches stay open, as they are whenever set B tracks or samples.
 
 * supplies and references, each through a source impedance
 Vdd vdd 0 {vdd}
@@ -119,4 +119,6 @@ Bheld_a held_a 0 v=wa_cs1*(v(ca1_p)-v(sa_p)-v(ca1_n)+v(sa_n)) + wa_cs2*(v(ca2_p)
 + + wa_cf*(v(fa_p)-v(sa_p)-v(fa_n)+v(sa_n))
 Bheld_b held_b 0 v=wb_cs1*(v(cb1_p)-v(sb_p)-v(cb1_n)+v(sb_n)) + wb_cs2*(v(cb2_p)-v(sb_p)-v(cb2_n)+v(sb_n))
 + + wb_cf*(v(outp)-v(sb_p)-v(outn)+v(sb_n))
+
+* temperature the run is at
 Btemp temp_probe 0 v=temper

@@ -1,4 +1,7 @@
 * Differential noise on v(held) from noise_low to 10 GHz. Writes noise.txt.
+
+* KLU breaks .noise, so the solver is named rather than left to the default
+.option sparse
 .control
 op
 let temp_c = v(temp_probe)

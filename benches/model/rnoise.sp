@@ -1,6 +1,11 @@
 * one ladder segment of rppd on a current source. Writes rnoise.txt.
+
+* KLU breaks .noise
+.option sparse
 Itest 0 a dc 10u ac 1
 XR a 0 0 rppd w=2u l=77u
+
+* temperature the run is at
 Btemp temp_probe 0 v=temper
 
 .control
