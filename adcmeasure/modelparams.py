@@ -370,7 +370,7 @@ def input_noise(sample, residue, decisions=10):
 # Output
 
 NAMES = ["cs_ff", "cf_ff", "cp_ff", "ota_gain_fast_db", "ota_gain_slow_db", "gain_fast", "gain_slow",
-         "settle_fast", "settle_slow", "vref_v", "vos_mv", "vth_hi_mv", "vth_lo_mv",
+         "hold_gain_fast", "hold_gain_slow", "settle_fast", "settle_slow", "vref_v", "vos_mv", "vth_hi_mv", "vth_lo_mv",
          "noise_sample_vrms", "noise_residue_vrms", "noise_input_vrms"]
 
 

@@ -17,6 +17,8 @@ package adc_model;
   real cp_ff            = 0.0;
   real ota_gain_fast_db = 300.0;
   real ota_gain_slow_db = 300.0;
+  real hold_gain_fast   = 1.0;
+  real hold_gain_slow   = 1.0;
   real settle_fast      = 0.0;
   real settle_slow      = 0.0;
   real vref_v           = 0.6;
@@ -28,7 +30,7 @@ package adc_model;
 
   int  seed = 1;
 
-  localparam int PARAMETERS = 13;
+  localparam int PARAMETERS = 15;
 
   // Returns the parameter's index, or -1 for a figure that the model does not
   // use. Icarus mishandles a case on strings, hence the chain.
@@ -46,6 +48,8 @@ package adc_model;
     else if (name == "vth_lo_mv")          begin vth_lo_mv = value;          return 10; end
     else if (name == "noise_sample_vrms")  begin noise_sample_vrms = value;  return 11; end
     else if (name == "noise_residue_vrms") begin noise_residue_vrms = value; return 12; end
+    else if (name == "hold_gain_fast")     begin hold_gain_fast = value;     return 13; end
+    else if (name == "hold_gain_slow")     begin hold_gain_slow = value;     return 14; end
     return -1;
   endfunction
 
@@ -102,13 +106,15 @@ package adc_model;
   endfunction
 
   // Hold: both capacitors flip around, so the feedback factor is near 1 and
-  // the offset appears once.
+  // the offset appears once. Its gain is the transistors' own, because the
+  // sampling network loses a little of the input that no term here holds. V0
+  // carries the OTA noise and set B's sampled noise like any residue.
   function automatic real hold(input real vin, input bit slow);
     real beta;
 
     beta = (cs_ff + cf_ff) / (cs_ff + cf_ff + cp_ff);
-    return (vin + noise_sample_vrms * gaussian()) * loop_loss(beta, slow)
-           + vos_mv * 1.0e-3 / beta;
+    return (slow ? hold_gain_slow : hold_gain_fast) * (vin + noise_sample_vrms * gaussian())
+           + noise_residue_vrms * gaussian() + vos_mv * 1.0e-3 / beta;
   endfunction
 
   // One residue. The settled value is v_final, and the amplify phase ends with

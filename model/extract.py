@@ -321,7 +321,12 @@ def mdac(runner, caps, slow):
     with open(os.path.join(folder, "points.txt"), "w") as handle:
         for point, (d, v0, short, long_) in points.items():
             handle.write(f"{point} d={d} v0={v0:.9f} v1_short={short:.9f} v1_long={long_:.9f}\n")
-    return mp.mdac_figures(points, caps["cs"], caps["cf"])
+    figures = mp.mdac_figures(points, caps["cs"], caps["cf"])
+
+    # hold gain from the held V0 of the two d = +1 points
+    inputs = {point: vin for point, vin, _ in POINTS}
+    figures["hold_gain"] = (points["b"][1] - points["a"][1]) / (inputs["b"] - inputs["a"])
+    return figures
 
 
 # Comparators
@@ -362,10 +367,12 @@ def main():
 
     figures = mdac(runner, caps, 0)
     values["gain_fast"] = figures["gain"]
+    values["hold_gain_fast"] = figures["hold_gain"]
     values["settle_fast"] = figures["settle"]
     values["vref_v"] = figures["vref"]
     figures = mdac(runner, caps, 1)
     values["gain_slow"] = figures["gain"]
+    values["hold_gain_slow"] = figures["hold_gain"]
     values["settle_slow"] = figures["settle"]
 
     text = mp.format_params(values)
