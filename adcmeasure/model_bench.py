@@ -12,6 +12,7 @@ from . import linearity, records, spectrum
 
 BITS = 10
 SPEEDS = {"fast": 0, "slow": 1}
+SETS = ("a", "b")
 SINE_SAMPLES = 4096
 # prime, so every sample falls on its own phase; 124.5 kHz at 250 kS/s, 15.6 kHz at 31.25 kS/s
 SINE_CYCLES = 2039
@@ -33,18 +34,22 @@ def run(command, folder, log_name):
     return result.stdout
 
 
-def model_gain(output):
-    found = re.findall(r"^interstage_gain = (\S+)$", output, flags=re.MULTILINE)
-    if len(found) != 1:
-        raise records.RecordError("the model printed no interstage gain")
-    return records._number(found[0], "model output")
+def model_gains(output):
+    """Interstage gain of each capacitor set, as the model printed it."""
+    gains = {}
+    for capacitor_set in SETS:
+        found = re.findall(rf"^interstage_gain_{capacitor_set} = (\S+)$", output, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise records.RecordError(f"the model printed no single interstage gain of set {capacitor_set}")
+        gains[capacitor_set] = records._number(found[0], "model output")
+    return gains
 
 
 def gain_agreement_pct(model, transistors):
-    """Largest relative difference over the speeds, in percent."""
+    """Largest relative difference over the sets and speeds, in percent."""
     if not model or set(model) != set(transistors):
-        raise ValueError("model and transistor gains must cover the same speeds")
-    return max(100.0 * abs(model[speed] / transistors[speed] - 1.0) for speed in model)
+        raise ValueError("model and transistor gains must cover the same sets and speeds")
+    return max(100.0 * abs(model[key] / transistors[key] - 1.0) for key in model)
 
 
 def main():
@@ -55,7 +60,8 @@ def main():
     # transistor runs of this corner
     run([sys.executable, "model/extract.py"], folder, "extract.log")
     params_path = os.path.join(folder, "model_params.txt")
-    params = records.read_pairs(params_path, ["gain_fast", "gain_slow", "noise_input_vrms"])
+    transistor_names = [f"gain_{capacitor_set}_{speed}" for capacitor_set in SETS for speed in SPEEDS]
+    params = records.read_pairs(params_path, transistor_names + ["noise_input_vrms"])
 
     binary = os.path.join(folder, "converter_model")
     run(["iverilog", "-g2012", "-o", binary] + MODEL_SOURCES, folder, "iverilog.log")
@@ -70,7 +76,8 @@ def main():
         output = run(["vvp", "-n"] + common + ["+mode=sine", f"+samples={SINE_SAMPLES}",
                                                f"+cycles={SINE_CYCLES}", f"+out={sine_path}"],
                      folder, f"sine_{speed}.log")
-        gains[speed] = model_gain(output)
+        for capacitor_set, gain in model_gains(output).items():
+            gains[f"gain_{capacitor_set}_{speed}"] = gain
         codes = records.read_column(sine_path)
         if len(codes) != SINE_SAMPLES:
             raise records.RecordError(f"{sine_path}: {len(codes)} codes, {SINE_SAMPLES} expected")
@@ -87,10 +94,10 @@ def main():
         worst_dnl = max(worst_dnl, abs(linearity.largest(dnl)))
         worst_inl = max(worst_inl, abs(linearity.largest(inl)))
 
-    transistors = {speed: params[f"gain_{speed}"] for speed in SPEEDS}
-    for speed in SPEEDS:
-        print(f"gain_model_{speed} = {gains[speed]:.6f}")
-        print(f"gain_transistors_{speed} = {transistors[speed]:.6f}")
+    transistors = {name: params[name] for name in transistor_names}
+    for name in transistor_names:
+        print(f"model_{name} = {gains[name]:.6f}")
+        print(f"transistor_{name} = {transistors[name]:.6f}")
     print(f"gain_agreement_pct = {gain_agreement_pct(gains, transistors):.4f}")
     for name in ("sndr_fast_db", "sndr_slow_db", "sfdr_fast_db", "sfdr_slow_db"):
         print(f"{name} = {figures[name]:.2f}")

@@ -11,9 +11,12 @@ package adc_model;
   localparam int BITS = 10;
   localparam int CODES = 1 << BITS;
 
-  // corner parameters, ideal defaults
-  real cs_ff            = 200.0;
-  real cf_ff            = 200.0;
+  // corner parameters, ideal defaults; set A holds and amplifies V2, V4 to V8,
+  // set B amplifies V1, V3 to V9
+  real cs_a_ff          = 200.0;
+  real cf_a_ff          = 200.0;
+  real cs_b_ff          = 200.0;
+  real cf_b_ff          = 200.0;
   real cp_ff            = 0.0;
   real ota_gain_fast_db = 300.0;
   real ota_gain_slow_db = 300.0;
@@ -30,13 +33,13 @@ package adc_model;
 
   int  seed = 1;
 
-  localparam int PARAMETERS = 15;
+  localparam int PARAMETERS = 17;
 
   // Returns the parameter's index, or -1 for a figure that the model does not
   // use. Icarus mishandles a case on strings, hence the chain.
   function automatic int set_parameter(input string name, input real value);
-    if      (name == "cs_ff")              begin cs_ff = value;              return 0;  end
-    else if (name == "cf_ff")              begin cf_ff = value;              return 1;  end
+    if      (name == "cs_a_ff")            begin cs_a_ff = value;            return 0;  end
+    else if (name == "cf_a_ff")            begin cf_a_ff = value;            return 1;  end
     else if (name == "cp_ff")              begin cp_ff = value;              return 2;  end
     else if (name == "ota_gain_fast_db")   begin ota_gain_fast_db = value;   return 3;  end
     else if (name == "ota_gain_slow_db")   begin ota_gain_slow_db = value;   return 4;  end
@@ -50,6 +53,8 @@ package adc_model;
     else if (name == "noise_residue_vrms") begin noise_residue_vrms = value; return 12; end
     else if (name == "hold_gain_fast")     begin hold_gain_fast = value;     return 13; end
     else if (name == "hold_gain_slow")     begin hold_gain_slow = value;     return 14; end
+    else if (name == "cs_b_ff")            begin cs_b_ff = value;            return 15; end
+    else if (name == "cf_b_ff")            begin cf_b_ff = value;            return 16; end
     return -1;
   endfunction
 
@@ -89,41 +94,49 @@ package adc_model;
   // Amplify: Cs and Cf charged to v, Cs flips to the DAC, Cf closes the loop.
   // The feedback factor counts the summing-node parasitic, and finite gain
   // scales both the signal and the DAC term.
-  function automatic real beta_amplify();
-    return cf_ff / (cs_ff + cf_ff + cp_ff);
+  function automatic real cs_of(input bit set_b);
+    return set_b ? cs_b_ff : cs_a_ff;
+  endfunction
+
+  function automatic real cf_of(input bit set_b);
+    return set_b ? cf_b_ff : cf_a_ff;
+  endfunction
+
+  function automatic real beta_amplify(input bit set_b);
+    return cf_of(set_b) / (cs_of(set_b) + cf_of(set_b) + cp_ff);
   endfunction
 
   function automatic real loop_loss(input real beta, input bit slow);
     return 1.0 / (1.0 + 1.0 / (ota_gain(slow) * beta));
   endfunction
 
-  function automatic real interstage_gain(input bit slow);
-    return (cs_ff + cf_ff) / cf_ff * loop_loss(beta_amplify(), slow);
+  function automatic real interstage_gain(input bit slow, input bit set_b);
+    return (cs_of(set_b) + cf_of(set_b)) / cf_of(set_b) * loop_loss(beta_amplify(set_b), slow);
   endfunction
 
-  function automatic real dac_gain(input bit slow);
-    return cs_ff / cf_ff * loop_loss(beta_amplify(), slow);
+  function automatic real dac_gain(input bit slow, input bit set_b);
+    return cs_of(set_b) / cf_of(set_b) * loop_loss(beta_amplify(set_b), slow);
   endfunction
 
-  // Hold: both capacitors flip around, so the feedback factor is near 1 and
-  // the offset appears once. Its gain is the transistors' own, because the
-  // sampling network loses a little of the input that no term here holds. V0
-  // carries the OTA noise and set B's sampled noise like any residue.
+  // Hold: set A's capacitors both flip around, so the feedback factor is near
+  // 1 and the offset appears once. Its gain is the transistors' own, because
+  // the sampling network loses a little of the input that no term here holds.
+  // V0 carries the OTA noise and set B's sampled noise like any residue.
   function automatic real hold(input real vin, input bit slow);
     real beta;
 
-    beta = (cs_ff + cf_ff) / (cs_ff + cf_ff + cp_ff);
+    beta = (cs_a_ff + cf_a_ff) / (cs_a_ff + cf_a_ff + cp_ff);
     return (slow ? hold_gain_slow : hold_gain_fast) * (vin + noise_sample_vrms * gaussian())
            + noise_residue_vrms * gaussian() + vos_mv * 1.0e-3 / beta;
   endfunction
 
   // One residue. The settled value is v_final, and the amplify phase ends with
   // a signed share of the step from the last residue still left.
-  function automatic real residue(input real v, input int d, input bit slow);
+  function automatic real residue(input real v, input int d, input bit slow, input bit set_b);
     real v_final, settle;
 
-    v_final = interstage_gain(slow) * v - d * dac_gain(slow) * vref_v
-              + vos_mv * 1.0e-3 / beta_amplify()
+    v_final = interstage_gain(slow, set_b) * v - d * dac_gain(slow, set_b) * vref_v
+              + vos_mv * 1.0e-3 / beta_amplify(set_b)
               + noise_residue_vrms * gaussian();
     settle  = slow ? settle_slow : settle_fast;
     return v_final + settle * (v_final - v);
@@ -155,7 +168,8 @@ package adc_model;
     for (int i = 1; i <= BITS; i++) begin
       d    = decide(v);
       sum += d * (1 << (BITS - i));
-      if (i < BITS) v = residue(v, d, slow);
+      // V1 comes from set B, V2 from set A, and so on
+      if (i < BITS) v = residue(v, d, slow, i % 2 == 1);
     end
     return code_of_sum(sum);
   endfunction

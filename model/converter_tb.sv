@@ -58,7 +58,8 @@ module converter_tb;
     else $fatal(1, "unknown mode %s", mode);
 
     $fclose(fd);
-    $display("interstage_gain = %.9f", interstage_gain(slow_pin[0]));
+    $display("interstage_gain_a = %.9f", interstage_gain(slow_pin[0], 1'b0));
+    $display("interstage_gain_b = %.9f", interstage_gain(slow_pin[0], 1'b1));
     $finish;
   end
 

@@ -146,7 +146,7 @@ module stage_model (
     loop_level = level;
 
     case (mode)
-      AMPLIFY: residue_v = residue(set == 1 ? held_a : held_b, level, bias_slow);
+      AMPLIFY: residue_v = residue(set == 1 ? held_a : held_b, level, bias_slow, set != 1);
       HOLD:    residue_v = hold(held_a, bias_slow);
       FLIP:    residue_v = held_a;
       VCM:     residue_v = 0.0;

@@ -3,7 +3,7 @@
 
 module sequencer_model_tb;
 
-  import adc_model::cs_ff, adc_model::cf_ff, adc_model::cp_ff;
+  import adc_model::cs_a_ff, adc_model::cf_a_ff, adc_model::cs_b_ff, adc_model::cf_b_ff, adc_model::cp_ff;
   import adc_model::ota_gain_fast_db, adc_model::ota_gain_slow_db;
   import adc_model::settle_fast, adc_model::settle_slow, adc_model::vref_v, adc_model::vos_mv;
   import adc_model::vth_hi_mv, adc_model::vth_lo_mv;
@@ -335,8 +335,9 @@ module sequencer_model_tb;
 
   task automatic load_parameters(input string path);
     load(path);
-    $display("model: cs_ff %g, cf_ff %g, cp_ff %g, ota_gain_fast_db %g, ota_gain_slow_db %g",
-             cs_ff, cf_ff, cp_ff, ota_gain_fast_db, ota_gain_slow_db);
+    $display("model: cs_a_ff %g, cf_a_ff %g, cs_b_ff %g, cf_b_ff %g, cp_ff %g",
+             cs_a_ff, cf_a_ff, cs_b_ff, cf_b_ff, cp_ff);
+    $display("model: ota_gain_fast_db %g, ota_gain_slow_db %g", ota_gain_fast_db, ota_gain_slow_db);
     $display("model: settle_fast %g, settle_slow %g, vref_v %g, vos_mv %g, vth_hi_mv %g, vth_lo_mv %g",
              settle_fast, settle_slow, vref_v, vos_mv, vth_hi_mv, vth_lo_mv);
     $display("model: noise_sample_vrms %g, noise_residue_vrms %g", noise_sample_vrms, noise_residue_vrms);
