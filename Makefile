@@ -64,5 +64,10 @@ crossings: setup layout
 	-signoff run crossings/crossings.toml --only spec -j 4
 	$(PYTHON) crossings/report.py crossings/crossings.toml $(BUILD)/signoff/crossings/spec/values.csv doc/crossings.md
 
+# sequencer through the stock OpenROAD flow, rebuilt from scratch
+.PHONY: flow
+flow:
+	flow/run.sh
+
 clean:
 	rm -rf $(BUILD)
