@@ -290,24 +290,34 @@ def reference_step(gain, cs, cf, point_up, point_down):
     return ((v1_down - gain * v0_down) - (v1_up - gain * v0_up)) / (2 * gain * share)
 
 
-def mdac_figures(points, cs, cf):
+def mdac_figures(points, cs, cf, amplify_a=None):
     """Gain, settling and reference from the points of one MDAC run.
 
-    points: {name: (d, v0, v1_short, v1_long)} with 'a' and 'b' at d = +1, and 'c'
-    at d = -1 if the reference is wanted. Settling is taken on point a.
+    points: {name: (d, v0, v1_short, v1_long)} of set B's amplify, with 'a' and 'b'
+    at d = +1, and 'c' at d = -1 if the reference is wanted. cs and cf are set B's.
+    Settling is taken on point a. amplify_a: {name: (d, v2_short, v2_long)} of set
+    A's amplify of the settled V1 of points 'a' and 'b', at one decision, if set A's
+    gain is wanted.
     """
     for name in ("a", "b"):
         if name not in points or points[name][0] != 1:
             raise RecordError(f"point {name} at d = +1 is missing")
     _, v0_a, short_a, long_a = points["a"]
     _, v0_b, _, long_b = points["b"]
-    figures = {"gain": interstage_gain(v0_a, long_a, v0_b, long_b),
+    figures = {"gain_b": interstage_gain(v0_a, long_a, v0_b, long_b),
                "settle": settle_fraction(v0_a, short_a, long_a)}
     if "c" in points:
         d_c, v0_c, _, long_c = points["c"]
         if d_c != -1:
             raise RecordError("point c must be at d = -1")
-        figures["vref"] = reference_step(figures["gain"], cs, cf, (v0_a, long_a), (v0_c, long_c))
+        figures["vref"] = reference_step(figures["gain_b"], cs, cf, (v0_a, long_a), (v0_c, long_c))
+    if amplify_a is not None:
+        for name in ("a", "b"):
+            if name not in amplify_a:
+                raise RecordError(f"set A's amplify of point {name} is missing")
+        if amplify_a["a"][0] != amplify_a["b"][0]:
+            raise RecordError("set A's amplifies of points a and b differ in their decision")
+        figures["gain_a"] = interstage_gain(long_a, amplify_a["a"][2], long_b, amplify_a["b"][2])
     return figures
 
 
@@ -369,9 +379,11 @@ def input_noise(sample, residue, decisions=10):
 
 # Output
 
-NAMES = ["cs_ff", "cf_ff", "cp_ff", "ota_gain_fast_db", "ota_gain_slow_db", "gain_fast", "gain_slow",
-         "hold_gain_fast", "hold_gain_slow", "settle_fast", "settle_slow", "vref_v", "vos_mv", "vth_hi_mv", "vth_lo_mv",
-         "noise_sample_vrms", "noise_residue_vrms", "noise_input_vrms"]
+NAMES = ["cs_a_ff", "cf_a_ff", "cs_b_ff", "cf_b_ff", "cp_ff", "ota_gain_fast_db", "ota_gain_slow_db",
+         "gain_a_fast", "gain_b_fast", "gain_a_slow", "gain_b_slow", "hold_gain_fast", "hold_gain_slow",
+         "settle_fast", "settle_slow", "vref_v", "vos_mv", "vth_hi_mv", "vth_lo_mv",
+         "noise_sample_vrms", "noise_residue_vrms", "noise_input_vrms",
+         "cs_ff", "cf_ff", "gain_fast", "gain_slow"]
 
 
 def format_params(values):

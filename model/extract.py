@@ -23,8 +23,12 @@ EDGE = 1e-9
 NOISE_LOW_HZ = 1e3
 NOISE_TEMP = 85.0
 
-# differential inputs of the MDAC points and the decision that set B amplifies with
-POINTS = [("a", 0.16, 1), ("b", 0.30, 1), ("c", -0.16, -1)]
+# Differential input of each MDAC point, the decision that set B amplifies V0 with,
+# and the one that set A amplifies V1 with (None for no amplify of set A). Set A's
+# slope needs its two V1 in one decision's range, so a and b sit at 0.23 and 0.37 V.
+# Then V1 is -0.14 and +0.14 V and set A's d = 0 gives V2 of -0.28 and +0.28 V,
+# well inside the output swing.
+POINTS = [("a", 0.23, 1, 0), ("b", 0.37, 1, 0), ("c", -0.23, -1, None)]
 
 
 def environment():
@@ -109,28 +113,31 @@ def capacitors(runner, env):
     with open(env["SIGNOFF_NETLIST"]) as handle:
         pairs = mp.subckt_capacitors(handle.read(), "mdac_caps", model, temp)
 
-    sides = {side: mp.set_capacitors(pairs, side, "a") for side in ("p", "n")}
-    set_b = mp.set_capacitors(pairs, "p", "b")
-    halves_b = [mp.between(pairs, "sb_p", [f"cb{k}_p"]) for k in (1, 2)]
+    sets = {(bank, side): mp.set_capacitors(pairs, side, bank) for bank in ("a", "b") for side in ("p", "n")}
     halves_a = [mp.between(pairs, "sa_p", [f"ca{k}_p"]) for k in (1, 2)]
+    halves_b = [mp.between(pairs, "sb_p", [f"cb{k}_p"]) for k in (1, 2)]
 
     # The same array in ngspice, so a misread netlist or kit model cannot pass.
     folder = runner.run("caps", [f".include {DECKS}/caps.sp"])
-    simulated = mp.read_results(os.path.join(folder, "caps.txt"), ["cs_p", "cf_p", "cs_n", "cf_n"])
-    for side in ("p", "n"):
+    names = [f"{name}_{bank}_{side}" for bank in ("a", "b") for side in ("p", "n") for name in ("cs", "cf")]
+    simulated = mp.read_results(os.path.join(folder, "caps.txt"), names)
+    for (bank, side), values in sets.items():
         for index, name in enumerate(("cs", "cf")):
-            read = sides[side][index]
-            check = simulated[f"{name}_{side}"]
+            read = values[index]
+            check = simulated[f"{name}_{bank}_{side}"]
             if abs(read / check - 1) > 1e-4:
-                raise RecordError(f"{name}_{side}: {read:.5e} F from the netlist, {check:.5e} F in ngspice")
+                raise RecordError(f"{name}_{bank}_{side}: {read:.5e} F from the netlist, "
+                                  f"{check:.5e} F in ngspice")
 
-    cs = (sides["p"][0] + sides["n"][0]) / 2
-    cf = (sides["p"][1] + sides["n"][1]) / 2
-    total_a = sum(halves_a) + sides["p"][1]
-    total_b = sum(halves_b) + set_b[1]
-    return {"cs": cs, "cf": cf,
-            "weights_a": [halves_a[0] / total_a, halves_a[1] / total_a, sides["p"][1] / total_a],
-            "weights_b": [halves_b[0] / total_b, halves_b[1] / total_b, set_b[1] / total_b]}
+    caps = {}
+    for bank in ("a", "b"):
+        caps[f"cs_{bank}"] = (sets[bank, "p"][0] + sets[bank, "n"][0]) / 2
+        caps[f"cf_{bank}"] = (sets[bank, "p"][1] + sets[bank, "n"][1]) / 2
+    total_a = sum(halves_a) + sets["a", "p"][1]
+    total_b = sum(halves_b) + sets["b", "p"][1]
+    caps["weights_a"] = [halves_a[0] / total_a, halves_a[1] / total_a, sets["a", "p"][1] / total_a]
+    caps["weights_b"] = [halves_b[0] / total_b, halves_b[1] / total_b, sets["b", "p"][1] / total_b]
+    return caps
 
 
 # Held-phase runs
@@ -162,7 +169,7 @@ def amplify_ac(runner, caps, slow):
         raise RecordError(f"{name}: the OTA gain has the wrong sign at 10 Hz ({gain:.4g})")
     cp = mp.summing_parasitic(100e3, complex(r["v_sum_re"], r["v_sum_im"]),
                               complex(r["v_out_re"], r["v_out_im"]), complex(r["v_ota_re"], r["v_ota_im"]),
-                              complex(r["i_ota_re"], r["i_ota_im"]), caps["cs"], caps["cf"])
+                              complex(r["i_ota_re"], r["i_ota_im"]), caps["cs_a"], caps["cf_a"])
     # Open-loop at DC, so the output difference is the offset times the gain. It
     # must stay in the linear range for that to hold.
     if abs(r["out_difference"]) > 0.2:
@@ -199,11 +206,13 @@ def resistor_noise_check(runner):
 
 class Schedule:
     """Phase intervals of the sequencer for the power-up wait and a list of points,
-    each a track, the hold slot and set B's amplify slot stretched by `stretch`."""
+    each a track, the hold slot, set B's amplify slot and, where the point names a
+    decision for it, set A's amplify slot, every amplify stretched by `stretch`."""
 
     def __init__(self, wait_hc, hc, stretch, points):
         self.intervals = {}
         self.times = {}
+        self.amplify_a = {}
         self.inputs = []
         c0 = 64 * wait_hc
 
@@ -220,38 +229,59 @@ class Schedule:
         # The first track is whole and on the wait's grid. Later ones are ten
         # half-clocks, ample for the input switches and the closed loop on set B.
         start = c0
-        for index, (name, vin, d) in enumerate(points):
+        for index, (name, vin, d, d_a) in enumerate(points):
             unit, length = (wait_hc, 90) if index == 0 else (hc, 10)
             s0 = start + length * unit
             s1 = s0 + 11 * hc
-            end = s1 + 11 * hc + stretch
+            s2 = s1 + 11 * hc + stretch
             self.add("a_ref", start - 2 * wait_hc if index == 0 else start, s0 - 2 * unit)
             self.add("a_in", start + unit, s0 - unit)
             self.add("b_sum", start - 4 * wait_hc if index == 0 else start, s0)
             self.add("b_res_s", start + 3 * unit, s0 + 11 * hc)
 
             # hold slot, set B samples V0
-            self.add("a_res_f", s0, end)
-            self.add("a_res_s", s0, end)
+            self.add("a_res_s", s0, s2)
             self.add("a_sum", s0 + hc, s1)
             self.add("b_ref", s0 + hc, s0 + 9 * hc)
             self.add("strobe_odd", s0 + 10 * hc, s1 + hc)
 
-            # amplify slot, set A samples V1
-            dac = {1: ("b_d1p", "b_d2p"), 0: ("b_d1p", "b_d2n"), -1: ("b_d1n", "b_d2n")}[d]
-            self.add("b_sum", s1 + hc, end)
-            for phase in dac:
-                self.add(phase, s1 + hc, end)
+            # set B amplifies, set A samples V1
+            self.add("b_sum", s1 + hc, s2)
+            for phase in self.dac("b", d):
+                self.add(phase, s1 + hc, s2)
             self.add("a_ref", s1 + hc, s1 + 9 * hc + stretch)
-            self.add("strobe_even", s1 + 10 * hc + stretch, end + hc)
-
-            # a new input arrives while the input switches are open
-            self.inputs.append((0.0 if index == 0 else s1_before + 2 * hc, vin))
+            self.add("strobe_even", s1 + 10 * hc + stretch, s2 + hc)
             self.times[name] = (d, s0 + 9 * hc, s1 + 9 * hc, s1 + 9 * hc + stretch)
+            self.stop = s1 + 10 * hc + stretch
+            end = s2
+
+            # set A amplifies V1, set B samples V2
+            if d_a is not None:
+                end = s2 + 11 * hc + stretch
+                self.add("a_sum", s2 + hc, end)
+                for phase in self.dac("a", d_a):
+                    self.add(phase, s2 + hc, end)
+                self.add("b_ref", s2 + hc, s2 + 9 * hc + stretch)
+                self.add("b_res_s", s2 + 3 * hc, end)
+                self.add("strobe_odd", s2 + 10 * hc + stretch, end + hc)
+                self.amplify_a[name] = (d_a, s2 + 9 * hc, s2 + 9 * hc + stretch)
+                self.stop = s2 + 10 * hc + stretch
+
+            # A new input arrives while the input switches are open. Cf of set A
+            # stays on the output from the hold to the next track.
+            self.inputs.append((0.0 if index == 0 else s1_before + 2 * hc, vin))
+            self.add("a_res_f", s0, end)
             s1_before = s1
-            start = end
-        self.stop = s1 + 10 * hc + stretch
+
+            # After set A's amplify, set B joins the summing node one half-clock
+            # later, as at every slot boundary, and not in the same edge.
+            start = end if d_a is None else end + hc
         self.add("cm_p1", 0, self.stop + hc)
+
+    @staticmethod
+    def dac(bank, d):
+        return {1: (f"{bank}_d1p", f"{bank}_d2p"), 0: (f"{bank}_d1p", f"{bank}_d2n"),
+                -1: (f"{bank}_d1n", f"{bank}_d2n")}[d]
 
     def add(self, phase, begin, end):
         if end <= begin:
@@ -314,17 +344,22 @@ def mdac(runner, caps, slow):
     folder = runner.run(name, body, params, core=True)
     waves = mp.read_waveforms(os.path.join(folder, "mdac.txt"), ["v(xcore.outp)", "v(xcore.outn)"])
 
-    points = {}
-    for point, (d, t_hold, t_short, t_long) in schedule.times.items():
-        values = [mp.differential_at(waves, "v(xcore.outp)", "v(xcore.outn)", t) for t in (t_hold, t_short, t_long)]
-        points[point] = (d, *values)
+    def at(t):
+        return mp.differential_at(waves, "v(xcore.outp)", "v(xcore.outn)", t)
+
+    points = {point: (d, at(t_hold), at(t_short), at(t_long))
+              for point, (d, t_hold, t_short, t_long) in schedule.times.items()}
+    amplify_a = {point: (d, at(t_short), at(t_long))
+                 for point, (d, t_short, t_long) in schedule.amplify_a.items()}
     with open(os.path.join(folder, "points.txt"), "w") as handle:
         for point, (d, v0, short, long_) in points.items():
             handle.write(f"{point} d={d} v0={v0:.9f} v1_short={short:.9f} v1_long={long_:.9f}\n")
-    figures = mp.mdac_figures(points, caps["cs"], caps["cf"])
+        for point, (d, short, long_) in amplify_a.items():
+            handle.write(f"{point} d_a={d} v2_short={short:.9f} v2_long={long_:.9f}\n")
+    figures = mp.mdac_figures(points, caps["cs_b"], caps["cf_b"], amplify_a)
 
     # hold gain from the held V0 of the two d = +1 points
-    inputs = {point: vin for point, vin, _ in POINTS}
+    inputs = {point: vin for point, vin, _, _ in POINTS}
     figures["hold_gain"] = (points["b"][1] - points["a"][1]) / (inputs["b"] - inputs["a"])
     return figures
 
@@ -345,8 +380,8 @@ def main():
     values = {}
 
     caps = capacitors(runner, env)
-    values["cs_ff"] = caps["cs"] * 1e15
-    values["cf_ff"] = caps["cf"] * 1e15
+    for name in ("cs_a", "cf_a", "cs_b", "cf_b"):
+        values[f"{name}_ff"] = caps[name] * 1e15
 
     fast = amplify_ac(runner, caps, 0)
     slow = amplify_ac(runner, caps, 1)
@@ -365,15 +400,17 @@ def main():
                                             held_noise(runner, caps, AMPLIFY, 1, "b", "noise_amplify_slow"))
     values["noise_input_vrms"] = mp.input_noise(values["noise_sample_vrms"], values["noise_residue_vrms"])
 
-    figures = mdac(runner, caps, 0)
-    values["gain_fast"] = figures["gain"]
-    values["hold_gain_fast"] = figures["hold_gain"]
-    values["settle_fast"] = figures["settle"]
-    values["vref_v"] = figures["vref"]
-    figures = mdac(runner, caps, 1)
-    values["gain_slow"] = figures["gain"]
-    values["hold_gain_slow"] = figures["hold_gain"]
-    values["settle_slow"] = figures["settle"]
+    for slow, speed in ((0, "fast"), (1, "slow")):
+        figures = mdac(runner, caps, slow)
+        values[f"gain_a_{speed}"] = figures["gain_a"]
+        values[f"gain_b_{speed}"] = figures["gain_b"]
+        values[f"hold_gain_{speed}"] = figures["hold_gain"]
+        values[f"settle_{speed}"] = figures["settle"]
+        if not slow:
+            values["vref_v"] = figures["vref"]
+
+    values["cs_ff"], values["cf_ff"] = values["cs_a_ff"], values["cf_a_ff"]
+    values["gain_fast"], values["gain_slow"] = values["gain_b_fast"], values["gain_b_slow"]
 
     text = mp.format_params(values)
     with open(os.path.join(env["SIGNOFF_DIR"], "model_params.txt"), "w") as handle:

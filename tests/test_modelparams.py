@@ -1,4 +1,5 @@
 import cmath
+import importlib.util
 import math
 import os
 
@@ -87,7 +88,7 @@ def test_set_capacitors_known_answer():
     assert cf == pytest.approx(2 * UNIT_TYP + 2.0e-15, rel=1e-9)
     cs_b, cf_b = mp.set_capacitors(pairs, "p", "b")
     assert cs_b == pytest.approx(2 * UNIT_TYP, rel=1e-9)
-    assert cf_b == pytest.approx(2 * UNIT_TYP, rel=1e-9)
+    assert cf_b == pytest.approx(2 * UNIT_TYP + 0.75e-15, rel=1e-9)
 
 
 def test_array_garbled_or_missing():
@@ -113,14 +114,44 @@ def synthetic_points(gain, share, vref, offset):
     return points
 
 
+def synthetic_amplify_a(points, gain, share, vref, offset):
+    amplify = {}
+    for name in ("a", "b"):
+        v2 = gain * (points[name][3] - share * vref) + offset
+        amplify[name] = (1, v2 - 2e-4, v2)
+    return amplify
+
+
 def test_mdac_known_answer():
     points = synthetic_points(1.9993, 0.5, 0.6, 0.002)
     figures = mp.mdac_figures(points, 200e-15, 200e-15)
-    assert figures["gain"] == pytest.approx(1.9993, rel=1e-9)
+    assert figures["gain_b"] == pytest.approx(1.9993, rel=1e-9)
     assert figures["vref"] == pytest.approx(0.6, rel=1e-9)
     step = points["a"][3] - points["a"][1]
     assert figures["settle"] == pytest.approx(1e-4 / step, rel=1e-9)
     assert figures["settle"] < 0
+    assert "gain_a" not in figures
+
+
+@pytest.mark.parametrize("gain_a,gain_b", [(2.04, 1.9993), (1.9993, 2.04)])
+def test_mdac_gain_of_each_set(gain_a, gain_b):
+    points = synthetic_points(gain_b, 0.5, 0.6, 0.002)
+    amplify_a = synthetic_amplify_a(points, gain_a, 0.49, 0.6, -0.003)
+    figures = mp.mdac_figures(points, 200e-15, 200e-15, amplify_a)
+    assert figures["gain_a"] == pytest.approx(gain_a, rel=1e-9)
+    assert figures["gain_b"] == pytest.approx(gain_b, rel=1e-9)
+
+
+def test_mdac_amplify_a_missing_or_mixed():
+    points = synthetic_points(2.0, 0.5, 0.6, 0.0)
+    amplify_a = synthetic_amplify_a(points, 2.0, 0.5, 0.6, 0.0)
+    del amplify_a["b"]
+    with pytest.raises(RecordError, match="point b"):
+        mp.mdac_figures(points, 200e-15, 200e-15, amplify_a)
+    amplify_a = synthetic_amplify_a(points, 2.0, 0.5, 0.6, 0.0)
+    amplify_a["b"] = (0,) + amplify_a["b"][1:]
+    with pytest.raises(RecordError, match="decision"):
+        mp.mdac_figures(points, 200e-15, 200e-15, amplify_a)
 
 
 def test_settle_sign_follows_the_step():
@@ -200,11 +231,51 @@ def test_bracket():
 def test_format_params():
     values = {name: float(index) for index, name in enumerate(mp.NAMES)}
     lines = mp.format_params(values).splitlines()
-    assert lines[0] == "cs_ff = 0"
+    assert lines[0] == "cs_a_ff = 0"
     assert len(lines) == len(mp.NAMES)
     del values["vref_v"]
     with pytest.raises(RecordError, match="vref_v"):
         mp.format_params(values)
+    values["vref_v"] = 0.6
+    del values["gain_a_slow"]
+    with pytest.raises(RecordError, match="gain_a_slow"):
+        mp.format_params(values)
+    values["gain_a_slow"] = 2.0
     values["vref_v"] = float("nan")
     with pytest.raises(RecordError):
         mp.format_params(values)
+
+
+# MDAC schedule
+
+def load_extract():
+    path = os.path.join(os.path.dirname(os.path.dirname(__file__)), "model", "extract.py")
+    spec = importlib.util.spec_from_file_location("extract", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def overlaps(first, second, after):
+    return [(a, b) for a in first for b in second if a[1] > after and b[1] > after and a[0] < b[1] and b[0] < a[1]]
+
+
+def test_schedule_amplify_of_set_a():
+    extract = load_extract()
+    schedule = extract.Schedule(20e-9, 20e-9, 840e-9, extract.POINTS)
+    assert sorted(schedule.amplify_a) == ["a", "b"]
+    _, t_short, t_long = schedule.amplify_a["a"]
+    assert t_long - t_short == pytest.approx(840e-9)
+    assert t_short > schedule.times["a"][3]
+    assert schedule.times["b"][1] > t_long
+
+    # after the power-up wait one set at a time on the summing node
+    after = 64 * 20e-9
+    intervals = schedule.intervals
+    assert not overlaps(intervals["a_sum"], intervals["b_sum"], after)
+    assert not overlaps(intervals["a_sum"], intervals["a_ref"], after)
+    assert not overlaps(intervals["b_sum"], intervals["b_ref"], after)
+    assert not overlaps(intervals["a_res_s"], intervals["a_d1p"], after)
+    assert not overlaps(intervals["a_res_f"], intervals["a_in"], after)
+    with pytest.raises(ValueError):
+        schedule.add("a_sum", 1e-6, 1e-6)

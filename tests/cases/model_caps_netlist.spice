@@ -15,5 +15,6 @@ Cw1 sa_p ca2_p 5e-16
 Cw2 fa_p sa_p 2.0f
 Cw3 sa_p outp 0.25f
 Cw4 ca1_p vss 3f
+Cw5 outp sb_p 0.75f
 Rfloat0 untied_substrate 0 1e15
 .ends mdac_caps
