@@ -382,8 +382,7 @@ def input_noise(sample, residue, decisions=10):
 NAMES = ["cs_a_ff", "cf_a_ff", "cs_b_ff", "cf_b_ff", "cp_ff", "ota_gain_fast_db", "ota_gain_slow_db",
          "gain_a_fast", "gain_b_fast", "gain_a_slow", "gain_b_slow", "hold_gain_fast", "hold_gain_slow",
          "settle_fast", "settle_slow", "vref_v", "vos_mv", "vth_hi_mv", "vth_lo_mv",
-         "noise_sample_vrms", "noise_residue_vrms", "noise_input_vrms",
-         "cs_ff", "cf_ff", "gain_fast", "gain_slow"]
+         "noise_sample_vrms", "noise_residue_vrms", "noise_input_vrms"]
 
 
 def format_params(values):

@@ -267,14 +267,15 @@ class Schedule:
                 self.amplify_a[name] = (d_a, s2 + 9 * hc, s2 + 9 * hc + stretch)
                 self.stop = s2 + 10 * hc + stretch
 
-            # A new input arrives while the input switches are open. Cf of set A
-            # stays on the output from the hold to the next track.
-            self.inputs.append((0.0 if index == 0 else s1_before + 2 * hc, vin))
+            # set A's Cf on the output until the next track
             self.add("a_res_f", s0, end)
+
+            # a new input arrives while the input switches are open
+            self.inputs.append((0.0 if index == 0 else s1_before + 2 * hc, vin))
             s1_before = s1
 
-            # After set A's amplify, set B joins the summing node one half-clock
-            # later, as at every slot boundary, and not in the same edge.
+            # After set A's amplify the next track starts a half-clock late, so set A
+            # leaves the summing node before set B joins it, as at a slot boundary.
             start = end if d_a is None else end + hc
         self.add("cm_p1", 0, self.stop + hc)
 
@@ -408,9 +409,6 @@ def main():
         values[f"settle_{speed}"] = figures["settle"]
         if not slow:
             values["vref_v"] = figures["vref"]
-
-    values["cs_ff"], values["cf_ff"] = values["cs_a_ff"], values["cf_a_ff"]
-    values["gain_fast"], values["gain_slow"] = values["gain_b_fast"], values["gain_b_slow"]
 
     text = mp.format_params(values)
     with open(os.path.join(env["SIGNOFF_DIR"], "model_params.txt"), "w") as handle:
