@@ -328,7 +328,7 @@ def mdac(runner, caps, slow):
         # The power-up wait and the first track run on the fast grid with the slow
         # bias, which saves a third of the run. Both only bring the bias, the CMFB
         # and the boost capacitors up, and the points that follow are whole slow
-        # slots. At tt the whole slow wait moved gain_slow by 4e-6 of itself.
+        # slots. At tt the whole slow wait moved set B's slow gain by 4e-6 of itself.
         schedule = Schedule(20e-9, 160e-9, 3360e-9, POINTS[:2])
         schedule.add("bias_slow", 0, schedule.stop + 160e-9)
         params = {"t_step": "4n", "t_max": "4n"}
