@@ -10,7 +10,7 @@ RTL      := rtl/sequencer.sv
 COSIM    := $(BUILD)/rtl/sequencer
 TB       := $(BUILD)/rtl/sequencer_tb
 
-.PHONY: all setup rtl layout pytest sequencer-test sequencer-model signoff test convert crossings clean
+.PHONY: all setup rtl layout pytest sequencer-test sequencer-model signoff test convert crossings model-dc clean
 
 all: rtl layout
 
@@ -62,6 +62,18 @@ test: pytest sequencer-test signoff
 # one DC input on the transistor converter at one corner
 convert: setup rtl layout
 	signoff sim $(CONFIG) converter --corner $(CORNER) --samples 0 --at slow=0 --at vin_lsb=$(VIN_LSB)
+
+# the model's codes for the converter rows' DC inputs, from one model run's
+# parameters, to set beside the transistor converter's codes (outside CI)
+PARAMS   ?= $(BUILD)/signoff/sensorcyclicadc.sim.model/spec/model/tt/model_params.txt
+SLOW     ?= 0
+
+model-dc: $(PARAMS)
+	mkdir -p $(BUILD)/model
+	iverilog -g2012 -o $(BUILD)/model/converter model/adc_model.sv model/converter_tb.sv
+	vvp -n $(BUILD)/model/converter +params=$(PARAMS) +slow=$(SLOW) +noiseless +mode=dc \
+	    +inputs=tests/cases/converter_dc_inputs.txt +out=$(BUILD)/model/dc_codes.txt
+	cat $(BUILD)/model/dc_codes.txt
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: setup layout

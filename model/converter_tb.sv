@@ -14,6 +14,11 @@ module converter_tb;
   initial begin
     lsb = FULL_SCALE / CODES;
     if ($value$plusargs("params=%s", params)) load(params);
+    // transistor transients are noiseless, so a comparison with them leaves the noise out
+    if ($test$plusargs("noiseless")) begin
+      noise_sample_vrms  = 0.0;
+      noise_residue_vrms = 0.0;
+    end
     if (!$value$plusargs("slow=%d", slow_pin))  $fatal(1, "slow=0|1 is required");
     if (!$value$plusargs("mode=%s", mode))      $fatal(1, "mode=sine|ramp|dc is required");
     if (!$value$plusargs("out=%s", out_path))   $fatal(1, "out=FILE is required");
