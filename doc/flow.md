@@ -18,7 +18,7 @@ ORFS reads the SystemVerilog with read_slang and takes the design through synthe
 | MAKE_TRACKS, FASTROUTE_TCL | 0.48 um by 0.42 um, adjustment 0.3 | tracks on the cells' grid on Metal1 to Metal5 |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | decap cells have Metal1 in the body and fill goes in after routing |
 
-Two details are easy to miss. First, the port budgets count from the mean clock arrival at the registers (`at_mean_arrival` from the signoff helper), which only means something once the tree exists, so the SDC is sourced again in POST_CTS_TCL before repair_timing. Second, OpenSTA's write_sdc drops set_timing_derate, so every stage after placement would repair without the derate. flow/pre_grt.tcl replays the derate lines of flow/sequencer.sdc before global routing, which is where the last repair happens.
+Two details are easy to miss. First, the port budgets count from the mean clock arrival at the registers (`at_mean_arrival` from signoff's SDC procedures in /opt/signoff/sdc.tcl), which only means something once the tree exists, so the SDC is sourced again in POST_CTS_TCL before repair_timing. Second, OpenSTA's write_sdc drops set_timing_derate, so every stage after placement would repair without the derate. flow/pre_grt.tcl replays the derate lines of flow/sequencer.sdc before global routing, which is where the last repair happens.
 
 The flow uses two threads and no random seeds. Two runs of the same configuration gave the same figures.
 

@@ -57,4 +57,52 @@ codes 1 to 1022 against their mean, and INL is its running sum, so the end point
 zero. The amplitude is 0.5 dB below full scale so that the untrimmed offset and gain
 error do not clip the peaks.
 
-MODEL_RESULTS
+## Results
+
+From `signoff sim signoff/sensorcyclicadc.toml model --corner CORNER --samples 0` at
+commit 8289e3c, one run a corner. The parameters came from the extracted OTA, CMFB and
+capacitor array with the other blocks as schematics.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| sndr_fast_db | 56.83 | 56.94 | 56.92 | 55.68 | at least 50, stretch 56 |
+| sndr_slow_db | 56.82 | 57.04 | 56.94 | 55.67 | at least 50, stretch 56 |
+| sfdr_fast_db | 81.12 | 80.88 | 77.42 | 79.44 | |
+| sfdr_slow_db | 80.36 | 81.16 | 81.40 | 78.31 | |
+| dnl_lsb | 0.373 | 0.358 | 0.262 | 0.292 | stretch at most 0.8 |
+| inl_lsb | 0.280 | 0.287 | 0.269 | 0.321 | |
+| gain_agreement_pct | 0.0236 | 0.0250 | 0.0231 | 0.0374 | at most 0.1 |
+| noise_input_estimate_uvrms | 472.1 | 460.4 | 460.4 | 568.3 | |
+| run time of one corner | 266 s | 261 s | 253 s | 266 s | |
+
+The four runs shared the machine, one thread each. The SNDR is set by noise: the
+ideal model (no parameters loaded) gives 61.5 dB at -0.5 dBFS, and the 85 C noise estimate takes it to
+about 57 dB, and to 55.7 dB at ff_hot, where the residue noise is largest. That misses
+the 56 dB stretch row at ff_hot, which is listed in signoff/pending. The gain agreement
+of about 0.02 % is mostly extracted coupling from the summing plates to nets that follow
+the output during amplify, which acts as feedback capacitance and is in neither Cs nor
+Cf (doc/model_parameters.md).
+
+## Against the transistor converter
+
+The model's codes for the seven DC inputs of the converter rows, from the tt parameters
+of the run above with the noise left out (`make model-dc`), set beside the transistor
+converter's codes at tt and 250 kS/s from the CI run of commit f1839c1. That run
+simulated the same circuits and layouts.
+
+| Input (LSB) | Ideal code | Model | Transistors |
+|---|---|---|---|
+| -499.75 | 12 | 11 | 13 |
+| -250.75 | 261 | 260 | 261 |
+| -128.75 | 383 | 383 | 383 |
+| 0.25 | 512 | 512 | 512 |
+| 128.25 | 640 | 640 | 640 |
+| 250.25 | 762 | 763 | 762 |
+| 499.25 | 1011 | 1012 | 1010 |
+
+Both agree at mid-scale, and they part by 1 to 2 LSB toward the ends. The model widens
+the range by its hold gain of 1.0019, which the MDAC run measures at held inputs of 0.23
+and 0.37 V. The transistor converter narrows it by about 0.2 %. At the ends of the range
+the first four or five residues sit between 0.5 and 0.6 V, at the edge of the OTA's output swing, where we
+expect the OTA to lose gain. The model takes the OTA gain at small signal, so it does
+not hold that loss. This was not checked by a run of the OTA at large swing.
