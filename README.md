@@ -30,10 +30,11 @@ blocks (bootstraps, switches, comparators, ladder, bias, phase driver) from the
 schematic with junction areas and estimated wire loads. That is what "extracted core"
 means in the Source column. The analog configurations simulate their one drawn block
 extracted and the blocks around it as schematics. Worst is the worst value over every
-corner, speed, input and mismatch sample that the row runs. The real-number model, the
-sequencer's bench against it and the OpenROAD flow are not built. The commits after
-f1839c1 change only the README, documents, the sampler picture and the wording of one
-project row in signoff/pending.
+corner, speed, input and mismatch sample that the row runs. The circuits and layouts
+have not changed since f1839c1. The rows of the real-number model, the sequencer and
+its flow were built later, and their figures come from `signoff sim` runs of their
+benches, named under the table. doc/datasheet.md gives the figures as a chip integrator
+reads them, with min, typical and max over the corners.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -57,8 +58,16 @@ project row in signoff/pending.
 | OTA current at the end of the power-up wait | at most 5 % | 0.0082 % | ss_hot | extracted core | met |
 | output common mode at the end of the wait | at most 20 mV | 1.79 mV | ff_hot | extracted core | met |
 | boost capacitor voltage at the end of the wait | at most 5 % | 0.0094 % | ss_cold | extracted core | met |
-| model SNDR, DNL and gain agreement |  |  |  |  | not built, listed |
-| sequencer bench, reset test, flow |  |  |  |  | not built, listed |
+| model SNDR at 250 kS/s, noise estimated at 85 C | at least 50 dB | 55.68 dB | ff_hot | model (M) | met |
+| model SNDR at 31.25 kS/s, noise estimated at 85 C | at least 50 dB | 55.67 dB | ff_hot | model (M) | met |
+| model SNDR at both speeds (stretch) | at least 56 dB | 55.67 dB | ff_hot, slow | model (M) | missed, listed |
+| model DNL, largest magnitude (stretch) | at most 0.8 LSB | 0.373 LSB | tt | model (M) | met |
+| interstage gain, model against extracted transistors | at most 0.1 % | 0.0374 % | ff_hot | model (M) | met |
+| sequencer testbench against the model, failed checks | 0 | 0 | | RTL (S) | met |
+| outputs unknown after reset | 0 | 0 | | RTL (S) | met |
+| violations after detailed routing | 0 | 0 | | flow (F) | met |
+| setup slack, slow and fast corners, 5 % derate | at least 0 ns | 3.51 ns | slow corner | flow (F) | met |
+| hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.14 ns | fast corner | flow (F) | met |
 | common mode 2 us after a forced start, both speeds (project) | at most 20 mV | 8.6 mV | ss_cold, fast | extracted core | met |
 | OTA first-stage common-mode loop margin (project) | at least 45 deg | 63.8 deg | ff_hot, fast | extracted core | met |
 | CMFB start-up loop margin (project) | at least 45 deg | 49.1 deg | ff_hot, slow | extracted core | met |
@@ -69,9 +78,17 @@ project row in signoff/pending.
 | the same, 1.08 V, 3 mismatch samples (project) | at most 20 mV | 15.3 mV | tt, -499.75 LSB, sample 1 | extracted core | met |
 | code error with a multiplexer step after track (project) | within 4 LSB | 1 LSB | ff_hot, -499.75 LSB | extracted core | met |
 
+M is `signoff sim signoff/sensorcyclicadc.toml model --corner CORNER --samples 0` at
+commit 8289e3c, one run a corner (doc/model.md). S is `signoff sim ... sequencer` at
+commit 4d8da4b (doc/sequencer_bench.md) and F is `signoff sim ... flow` at commit
+2e21bf8 (doc/flow.md).
+
 Power counts every bench source (supply, both references, the bias current and both
 inputs) over the second conversion. The sequencer's own power is not in it, since it
-runs in d_cosim, and is not estimated yet.
+runs in d_cosim. The flow puts it at 160.1 uW at 25 MHz (typical corner, from a VCD of
+the RTL testbench), almost all of it clocked, which brings the macro to 285 uW at
+250 kS/s. That is five times the 30 uW that the plan assumed, and it is dominated by 83
+flops that see both clock edges and their clock tree.
 
 ### Design aims
 
@@ -133,6 +150,9 @@ On a fresh machine of this project's kind, from the repository root:
 ```
 make convert            # one DC input (VIN_LSB=128.25 by default) through the transistor converter at tt
 make crossings          # each block's shortest bench at the crossings of the ranges, into doc/crossings.md
+make sequencer-model    # the sequencer testbench against the model, ideal and with typed-in parameters
+make flow               # the sequencer through the OpenROAD flow, with slack, area and power
+make model-dc           # the model's codes for the converter rows' DC inputs, from a model run's parameters
 bash .ci/run            # what CI runs: Python tests, the sequencer testbench and signoff, whole
 ```
 
@@ -153,7 +173,7 @@ can be OPEN at best. CI prints signoff/pending after the run.
 
 | Configuration | Kind | Holds |
 |---|---|---|
-| signoff/sensorcyclicadc.toml | models | every row of the specification, on the whole core, with the OTA, the CMFB and the capacitor array from their extracted layouts and the other blocks from the schematic, plus the project's own rows and two planted faults |
+| signoff/sensorcyclicadc.toml | models | every row of the specification, on the whole core, with the OTA, the CMFB and the capacitor array from their extracted layouts and the other blocks from the schematic, the model, the sequencer's testbench and its flow, plus the project's own rows and three planted faults |
 | signoff/ota.toml | analog | the OTA's layout: DRC, LVS, and the phase-margin row on the extracted OTA |
 | signoff/cmfb.toml | analog | the CMFB's layout: DRC, LVS, and the common-mode margin on the extracted CMFB |
 | signoff/mdac_caps.toml | analog | the capacitor array's layout: DRC, LVS, residue settling on the extracted array, and the planted layout fault |
@@ -180,9 +200,25 @@ in as schematics through the bench's own `.include` lines.
 | startup | whole converter from a supply ramp | ota_current_error_pct, cm_error_mv, boot_error_pct |
 | converter | whole converter with the sequencer in d_cosim, to the code of the second conversion | code_error_lsb, power_uw, oxide_margin_mv, cm_error_mv, wait_difference_mv |
 | converter_mux | the same with a multiplexer step after track falls | code_error_lsb |
+| model (command) | this corner's transistor runs for the model's parameters (doc/model_parameters.md), then the model in Icarus: a sine at each speed and a ramp | sndr_fast_db, sndr_slow_db, dnl_lsb, gain_agreement_pct |
+| sequencer (command, no corners) | rtl/sequencer.sv driving the model's phase-driven stage in Icarus, ideal and with typed-in parameters, at both speeds, with speed changes and resets | failures, reset_unknowns |
+| flow (command, no corners) | rtl/sequencer.sv through the kit's stock OpenROAD flow, timed at the slow and fast corners | route_violations, setup_slack_ns, hold_slack_ns, area_um2, power_uw |
 
-Python measurements live in the package adcmeasure (codes, spectra, settling, and the
-post steps that read what a deck wrote). Their tests are in tests/.
+Python measurements live in the package adcmeasure (codes, spectra, settling,
+linearity, the model's parameters and bench, and the post steps that read what a deck
+wrote). Their tests are in tests/.
+
+## Planted faults
+
+Each fault is a patch in tests/faults that signoff applies to a copy of the project,
+rebuilds and runs against the row that must catch it.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| miller_cap_decimal.patch | the OTA's Miller capacitors drawn a decimal place too small, in the schematic and the layout | ota_phase_margin |
+| mdac_caps_cf_unit_size.patch | set A's Cf units drawn 7.81 um wide instead of 8.11 um, in the schematic and the layout, so LVS still matches | model_sndr_fast (the model reads the capacitors from the extracted array) |
+| mdac_caps_cf_net_swap.patch | the Cf and Cs nets swapped in one column of the array's layout | LVS in signoff/mdac_caps.toml |
+| sequencer_slot10_decision.patch | the slot 10 decision index loses its wrap at the conversion length, so d10 is never latched | sequencer_bench |
 
 ## Run times
 
@@ -230,9 +266,11 @@ on a loaded machine.
 | circuits/ | one block a file, hand-written SPICE; adc_core.sp is the top netlist |
 | layout/ | Magic Tcl scripts of the drawn blocks (OTA, CMFB, capacitor array) |
 | rtl/ | sequencer.sv and its d_cosim wrapper |
+| model/ | the real-number model (adc_model.sv), its phase-driven stage for the sequencer testbench, its conversion testbench and the script of its transistor runs |
+| flow/ | the OpenROAD flow script of the sequencer, its configuration and constraints |
 | benches/ | ngspice decks |
 | adcmeasure/ | Python measurements |
 | signoff/ | configurations, locked limits, pending list |
 | crossings/ | the configuration and report script of the crossing runs (outside CI) |
-| tests/ | Python tests and their cases, the sequencer testbench, planted faults (tests/faults) |
+| tests/ | Python tests and their cases, the sequencer testbenches, planted faults (tests/faults) |
 | doc/ | design notes, block pages, design review, crossings, mismatch, design failures (doc/notes), plots |
