@@ -103,9 +103,11 @@ error at ff_hot (-4 LSB at 499.25 LSB against 4), the CMFB start-up loop
 (49.1 degrees at ff_hot, slow, against 45), the output common mode at the end of the
 first conversion (16.2 mV against 20) and the in-core comparator threshold (18.6 mV
 at ff_hot against 25). The slow-speed code error at ff_hot is the same code with the
-step bounded at 0.5 ns as at 2 ns (below), so it is not a solver effect. We expect
-leakage from the floating summing plates over the eight times longer slots at 85 C, but
-that has not been checked by a run.
+step bounded at 0.5 ns as at 2 ns (below), so it is not a solver effect. The model's
+MDAC runs at ff_hot (run M) show it before the first amplify: set A's hold gain is 0.9931 at the
+slow speed against 1.0004 at the fast one, a 0.7 % loss that is 3.5 LSB at the top of
+the range. We expect leakage from the floating summing plates over the eight times
+longer track and hold at 85 C, but that has not been checked by a run.
 
 ### Drawn blocks
 
