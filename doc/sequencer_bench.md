@@ -56,7 +56,7 @@ The planted fault tests/faults/sequencer_slot10_decision.patch drops the wrap of
 
 ## Results
 
-Commit c1a0610, with the command above, took 17 s of wall time on one core.
+The command above at commit 4d8da4b gave these figures. At commit c1a0610, before the model had a gain for each capacitor set, it gave the same and took 17 s of wall time on one core.
 
 | Figure | Ideal model | Typical file |
 |---|---|---|
