@@ -62,7 +62,9 @@ capacitor array from their extracted layouts), the Icarus testbench and the Pyth
        comparison.
      - S
      - The static gain comes from a 1 us amplify, and settling is a term of its own.
-     - mdac_settle prints gain_static and gain_160ns.
+     - mdac_settle prints gain_static and gain_160ns. The model bench takes the static
+       gain of each set from a stretched amplify and settling as its own parameter
+       (doc/model_parameters.md).
    * - 7
      - A fixed nulling resistor does not track 1/gm2 when the slow pin divides the bias.
      - S
@@ -90,7 +92,8 @@ capacitor array from their extracted layouts), the Icarus testbench and the Pyth
      - Wrong budget figures for gain error and DNL.
      - M
      - Corrected in the plan.
-     - The model's DNL run is not built yet.
+     - The model bench's ramp gives DNL of 0.26 to 0.37 LSB and INL of 0.27 to 0.32 LSB
+       over the corners (doc/model.md).
    * - 12
      - A CMFB refresh toggle within 20 ns of the input sampling instant.
      - M
