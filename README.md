@@ -22,19 +22,22 @@ redundant digits into the code.
 
 ## Results
 
-All figures below come from one run: the whole CI run of commit f1839c1 in a fresh
-clone with ../shared beside it, CI=true and an empty HOME (`bash .ci/run`). In the
+All figures below come from one run: the whole CI run of commit 7ff308a in a fresh
+clone with ../shared beside it, CI=true and an empty HOME (`bash .ci/run`). Every
+configuration ended SIGNOFF PASS. In the
 models configuration every bench that holds the OTA, the CMFB or the capacitor array
 simulates them from their extracted layouts (Magic, capacitance only), and the other
 blocks (bootstraps, switches, comparators, ladder, bias, phase driver) from the
 schematic with junction areas and estimated wire loads. That is what "extracted core"
 means in the Source column. The analog configurations simulate their one drawn block
 extracted and the blocks around it as schematics. Worst is the worst value over every
-corner, speed, input and mismatch sample that the row runs. The circuits and layouts
-have not changed since f1839c1. The rows of the real-number model, the sequencer and
-its flow were built later, and their figures come from `signoff sim` runs of their
-benches, named under the table. doc/datasheet.md gives the figures as a chip integrator
-reads them, with min, typical and max over the corners.
+corner, speed, input and mismatch sample that the row runs. The transistor rows gave
+the same figures as the CI run of commit f1839c1, before the model, the sequencer's
+testbench and its flow were built. "model" in the Source column means the real-number
+model with this corner's parameters from transistor runs on the extracted core
+(doc/model.md), "RTL" the sequencer in Icarus and "flow" its OpenROAD layout. The
+commits after 7ff308a change only documents. doc/datasheet.md gives the figures as a
+chip integrator reads them, with min, typical and max over the corners.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -58,16 +61,16 @@ reads them, with min, typical and max over the corners.
 | OTA current at the end of the power-up wait | at most 5 % | 0.0082 % | ss_hot | extracted core | met |
 | output common mode at the end of the wait | at most 20 mV | 1.79 mV | ff_hot | extracted core | met |
 | boost capacitor voltage at the end of the wait | at most 5 % | 0.0094 % | ss_cold | extracted core | met |
-| model SNDR at 250 kS/s, noise estimated at 85 C | at least 50 dB | 55.68 dB | ff_hot | model (M) | met |
-| model SNDR at 31.25 kS/s, noise estimated at 85 C | at least 50 dB | 55.67 dB | ff_hot | model (M) | met |
-| model SNDR at both speeds (stretch) | at least 56 dB | 55.67 dB | ff_hot, slow | model (M) | missed, listed |
-| model DNL, largest magnitude (stretch) | at most 0.8 LSB | 0.373 LSB | tt | model (M) | met |
-| interstage gain, model against extracted transistors | at most 0.1 % | 0.0374 % | ff_hot | model (M) | met |
-| sequencer testbench against the model, failed checks | 0 | 0 | | RTL (S) | met |
-| outputs unknown after reset | 0 | 0 | | RTL (S) | met |
-| violations after detailed routing | 0 | 0 | | flow (F) | met |
-| setup slack, slow and fast corners, 5 % derate | at least 0 ns | 3.51 ns | slow corner | flow (F) | met |
-| hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.14 ns | fast corner | flow (F) | met |
+| model SNDR at 250 kS/s, noise estimated at 85 C | at least 50 dB | 55.68 dB | ff_hot | model | met |
+| model SNDR at 31.25 kS/s, noise estimated at 85 C | at least 50 dB | 55.67 dB | ff_hot | model | met |
+| model SNDR at both speeds (stretch) | at least 56 dB | 55.67 dB | ff_hot, slow | model | missed, listed |
+| model DNL, largest magnitude (stretch) | at most 0.8 LSB | 0.373 LSB | tt | model | met |
+| interstage gain, model against extracted transistors | at most 0.1 % | 0.0374 % | ff_hot | model | met |
+| sequencer testbench against the model, failed checks | 0 | 0 | | RTL | met |
+| outputs unknown after reset | 0 | 0 | | RTL | met |
+| violations after detailed routing | 0 | 0 | | flow | met |
+| setup slack, slow and fast corners, 5 % derate | at least 0 ns | 3.51 ns | slow corner | flow | met |
+| hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.14 ns | fast corner | flow | met |
 | common mode 2 us after a forced start, both speeds (project) | at most 20 mV | 8.6 mV | ss_cold, fast | extracted core | met |
 | OTA first-stage common-mode loop margin (project) | at least 45 deg | 63.8 deg | ff_hot, fast | extracted core | met |
 | CMFB start-up loop margin (project) | at least 45 deg | 49.1 deg | ff_hot, slow | extracted core | met |
@@ -77,11 +80,6 @@ reads them, with min, typical and max over the corners.
 | common mode at the end of the first conversion (project) | at most 20 mV | 16.2 mV | ff_hot, 128.25 LSB | extracted core | met |
 | the same, 1.08 V, 3 mismatch samples (project) | at most 20 mV | 15.3 mV | tt, -499.75 LSB, sample 1 | extracted core | met |
 | code error with a multiplexer step after track (project) | within 4 LSB | 1 LSB | ff_hot, -499.75 LSB | extracted core | met |
-
-M is `signoff sim signoff/sensorcyclicadc.toml model --corner CORNER --samples 0` at
-commit 8289e3c, one run a corner (doc/model.md). S is `signoff sim ... sequencer` at
-commit 4d8da4b (doc/sequencer_bench.md) and F is `signoff sim ... flow` at commit
-2e21bf8 (doc/flow.md).
 
 Power counts every bench source (supply, both references, the bias current and both
 inputs) over the second conversion. The sequencer's own power is not in it, since it
@@ -104,7 +102,7 @@ error at ff_hot (-4 LSB at 499.25 LSB against 4), the CMFB start-up loop
 first conversion (16.2 mV against 20) and the in-core comparator threshold (18.6 mV
 at ff_hot against 25). The slow-speed code error at ff_hot is the same code with the
 step bounded at 0.5 ns as at 2 ns (below), so it is not a solver effect. The model's
-MDAC runs at ff_hot (run M) show it before the first amplify: set A's hold gain is 0.9931 at the
+MDAC runs at ff_hot show it before the first amplify: set A's hold gain is 0.9931 at the
 slow speed against 1.0004 at the fast one, a 0.7 % loss that is 3.5 LSB at the top of
 the range. We expect leakage from the floating summing plates over the eight times
 longer track and hold at 85 C, but that has not been checked by a run.
@@ -229,37 +227,38 @@ runs in parallel). Each bench's `minutes` is the time-out of one run.
 
 | Bench | Runs | Each, fast speed | Each, slow speed | CPU minutes | minutes |
 |---|---|---|---|---|---|
-| ota_ac | 8 | 2 to 3 s | 1 to 3 s | 0.4 | 2 |
-| ota_unity_ac | 8 | 5 to 7 s | 4 to 8 s | 0.8 | 2 |
-| ota_cm_ac | 8 | 2 s | 1 to 3 s | 0.3 | 2 |
-| cmfb_ac | 8 | 4 to 7 s | 4 to 6 s | 0.7 | 2 |
-| cmfb_init_ac | 8 | 4 to 6 s | 4 to 5 s | 0.6 | 2 |
-| cmfb_force | 8 | 20 to 21 s | 120 to 125 s | 9.5 | 5 |
-| mdac_settle | 4 | 193 to 224 s |  | 14.1 | 5 |
-| comparator | 30 | 54 to 89 s |  | 33.8 | 4 |
-| threshold_core | 4 | 280 to 292 s |  | 19.2 | 10 |
-| sampler | 2 | 139 to 160 s |  | 5.0 | 5 |
+| ota_ac | 8 | 3 to 6 s | 3 to 7 s | 0.6 | 2 |
+| ota_unity_ac | 8 | 5 to 8 s | 5 to 14 s | 1.0 | 2 |
+| ota_cm_ac | 8 | 1 to 2 s | 2 s | 0.2 | 2 |
+| cmfb_ac | 8 | 4 to 9 s | 5 to 8 s | 0.9 | 2 |
+| cmfb_init_ac | 8 | 4 to 5 s | 4 s | 0.5 | 2 |
+| cmfb_force | 8 | 15 to 30 s | 104 to 123 s | 8.7 | 5 |
+| mdac_settle | 4 | 163 to 177 s |  | 11.4 | 5 |
+| comparator | 30 | 39 to 65 s |  | 23.9 | 4 |
+| threshold_core | 4 | 283 to 304 s |  | 19.3 | 10 |
+| sampler | 2 | 91 to 100 s |  | 3.2 | 5 |
 | ron_sweep | 1 | 3 s |  | 0.1 | 2 |
-| startup | 4 | 271 to 279 s |  | 18.4 | 10 |
-| converter | 45 | 316 to 488 s | 397 to 469 s | 287.3 | 20 |
-| converter_mux | 2 | 371 to 374 s |  | 12.4 | 20 |
+| startup | 4 | 237 to 257 s |  | 16.3 | 10 |
+| converter | 45 | 362 to 452 s | 388 to 415 s | 300.6 | 20 |
+| converter_mux | 2 | 396 to 405 s |  | 13.3 | 20 |
+| model | 4 | 219 to 235 s, both speeds |  | 15.2 | 10 |
+| sequencer | 1 | 20 s, both speeds |  | 0.3 | 2 |
+| flow | 1 | 252 s on two threads |  | 8.4 | 12 |
 
-The analog configurations ran ota_ac (8 runs, 3 to 7 s), cmfb_ac (8 runs, 4 to 8 s) and
-mdac_settle (4 runs, 118 to 125 s) on their extracted blocks, with DRC, LVS and
-extraction taking seconds each.
+The planted faults took 426 s more (the Cf unit fault reruns the model bench at every
+corner). The analog configurations ran ota_ac, cmfb_ac and mdac_settle on their
+extracted blocks, with DRC, LVS and extraction taking seconds each. They, the Python
+tests, the sequencer testbench and the layout builds took the remaining 2.9 minutes.
 
-The whole CI run took 55.8 minutes of wall time, of which the signoff run of the
-models configuration was 53.0 minutes and the three analog configurations together
-2.5 minutes. It is over the aim of 30 minutes on 8 cores by 26 minutes. During
-its first ten minutes the crossing runs (four threads) and for twenty minutes one
-convergence check (one thread) ran beside it on the same machine, so an undisturbed
-run is somewhat shorter. The cost is in the converter decks: 45 runs of the second
-conversion at reltol=1e-5 with the step bounded at 0.25 ns at the fast speed, which a
-looser solver made stop at random slot starts (doc/notes, the supply node note). The
-slow decks keep a 2 ns bound. The convergence check for it: the slow run at ff_hot and
-499.25 LSB from this CI run was repeated outside CI with the bound at 0.5 ns and gave
-the same code (1007, -4 LSB) and the same power (47.039 uW against 47.038 uW), in 971 s
-on a loaded machine.
+The whole CI run took 65.8 minutes of wall time, of which the spec check of the models
+configuration was 55.8 minutes and its faults 7.1 minutes. It is over the aim of 30
+minutes on 8 cores by 36 minutes, and nothing else ran on the machine. The cost is in
+the converter decks: 45 runs of the second conversion at reltol=1e-5 with the step
+bounded at 0.25 ns at the fast speed, which a looser solver made stop at random slot
+starts (doc/notes, the supply node note). The slow decks keep a 2 ns bound. The
+convergence check for it: the slow run at ff_hot and 499.25 LSB of the CI run of
+f1839c1 was repeated outside CI with the bound at 0.5 ns and gave the same code (1007,
+-4 LSB) and the same power (47.039 uW against 47.038 uW), in 971 s on a loaded machine.
 
 ## Repository
 

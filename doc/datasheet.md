@@ -99,48 +99,49 @@ simulated:
   with junction areas and estimated wire loads.
 - RTL and flow: the sequencer's RTL in Icarus, or its layout from the OpenROAD flow.
 
-The runs are named by letter under the table.
+Every figure comes from the whole CI run of commit 7ff308a (`bash .ci/run` on a clean
+clone) unless the Run column names another.
 
 | Parameter | Condition | Min | Typ | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
 | resolution | | | 10 | | | bit | design | |
-| SNDR | 250 kS/s, 124.5 kHz, -0.5 dBFS | 55.68 | 56.83 | 56.94 | at least 50 | dB | model, noise estimated at 85 C | M |
-| SNDR | 31.25 kS/s, 15.6 kHz, -0.5 dBFS | 55.67 | 56.82 | 57.04 | at least 50 | dB | model, noise estimated at 85 C | M |
-| SFDR | 250 kS/s, 124.5 kHz, -0.5 dBFS | 77.42 | 81.12 | 81.12 | | dB | model | M |
-| SFDR | 31.25 kS/s, 15.6 kHz, -0.5 dBFS | 78.31 | 80.36 | 81.40 | | dB | model | M |
-| sampler SFDR | 121 kHz full-scale sine, 64 samples, ss at 1.08 V | 77.3 | | 80.5 | at least 62 | dB | schematic | C |
-| DNL, largest magnitude | every code, both speeds | 0.26 | 0.37 | 0.37 | at most 0.8 (stretch) | LSB | model | M |
-| INL, largest magnitude | end-point, both speeds | 0.27 | 0.28 | 0.32 | | LSB | model | M |
-| missing codes | | | none | | | | model | M |
-| code error | seven DC inputs from -499.75 to 499.25 LSB, 250 kS/s | -1 | | +1 | within 4 | LSB | extracted core | C |
-| code error | -499.75 and 499.25 LSB, 31.25 kS/s | -4 | | +1 | within 4 | LSB | extracted core | C |
-| offset, untrimmed | code error at 0.25 LSB, nominal devices | 0 | 0 | 0 | | LSB | extracted core | C |
-| offset, untrimmed | 3 mismatch samples, tt, 1.08 V | -1 | | +4 | | LSB | extracted core | C |
-| gain error, untrimmed | from the code errors at -499.75 and 499.25 LSB, 250 kS/s | -0.2 | -0.2 | -0.2 | | % of full scale | extracted core | C |
-| gain error, untrimmed | the same at 31.25 kS/s | -0.5 | -0.2 | -0.1 | | % of full scale | extracted core | C |
-| interstage gain | static, both sets and speeds | 1.9989 | 1.9993 to 1.9997 | 1.9999 | | | extracted core | M |
-| model against transistors | interstage gain, both sets and speeds | 0.023 | 0.024 | 0.037 | at most 0.1 | % | model and extracted core | M |
-| power, analog core | 250 kS/s, every bench source | 109.7 | 125.0 | 125.0 | at most 600 (tt) | uW | extracted core | C |
-| power, analog core | 31.25 kS/s, every bench source | 41.2 | 46.2 | 47.2 | at most 150 (tt) | uW | extracted core | C |
-| power, sequencer | 25 MHz clock, typical corner | | 160.1 | | | uW | flow | F |
-| power, sequencer | 3.125 MHz clock, typical corner | | 20.0 | | | uW | flow, scaled by the clock | F |
-| power, macro | 250 kS/s, analog core and sequencer | | 285.1 | | | uW | extracted core and flow | C, F |
-| power, macro | 31.25 kS/s, analog core and sequencer | | 66.2 | | | uW | extracted core and flow | C, F |
+| SNDR | 250 kS/s, 124.5 kHz, -0.5 dBFS | 55.68 | 56.83 | 56.94 | at least 50 | dB | model, noise estimated at 85 C | CI |
+| SNDR | 31.25 kS/s, 15.6 kHz, -0.5 dBFS | 55.67 | 56.82 | 57.04 | at least 50 | dB | model, noise estimated at 85 C | CI |
+| SFDR | 250 kS/s, 124.5 kHz, -0.5 dBFS | 77.42 | 81.12 | 81.12 | | dB | model | CI |
+| SFDR | 31.25 kS/s, 15.6 kHz, -0.5 dBFS | 78.31 | 80.36 | 81.40 | | dB | model | CI |
+| sampler SFDR | 121 kHz full-scale sine, 64 samples, ss at 1.08 V | 77.3 | | 80.5 | at least 62 | dB | schematic | CI |
+| DNL, largest magnitude | every code, both speeds | 0.26 | 0.37 | 0.37 | at most 0.8 (stretch) | LSB | model | CI |
+| INL, largest magnitude | end-point, both speeds | 0.27 | 0.28 | 0.32 | | LSB | model | CI |
+| missing codes | | | none | | | | model | CI |
+| code error | seven DC inputs from -499.75 to 499.25 LSB, 250 kS/s | -1 | | +1 | within 4 | LSB | extracted core | CI |
+| code error | -499.75 and 499.25 LSB, 31.25 kS/s | -4 | | +1 | within 4 | LSB | extracted core | CI |
+| offset, untrimmed | code error at 0.25 LSB, nominal devices | 0 | 0 | 0 | | LSB | extracted core | CI |
+| offset, untrimmed | 3 mismatch samples, tt, 1.08 V | -1 | | +4 | | LSB | extracted core | CI |
+| gain error, untrimmed | from the code errors at -499.75 and 499.25 LSB, 250 kS/s | -0.2 | -0.2 | -0.2 | | % of full scale | extracted core | CI |
+| gain error, untrimmed | the same at 31.25 kS/s | -0.5 | -0.2 | -0.1 | | % of full scale | extracted core | CI |
+| interstage gain | static, both sets and speeds | 1.9989 | 1.9993 to 1.9997 | 1.9999 | | | extracted core | CI |
+| model against transistors | interstage gain, both sets and speeds | 0.023 | 0.024 | 0.037 | at most 0.1 | % | model and extracted core | CI |
+| power, analog core | 250 kS/s, every bench source | 109.7 | 125.0 | 125.0 | at most 600 (tt) | uW | extracted core | CI |
+| power, analog core | 31.25 kS/s, every bench source | 41.2 | 46.2 | 47.2 | at most 150 (tt) | uW | extracted core | CI |
+| power, sequencer | 25 MHz clock, typical corner | | 160.1 | | | uW | flow | CI |
+| power, sequencer | 3.125 MHz clock, typical corner | | 20.0 | | | uW | flow, scaled by the clock | CI |
+| power, macro | 250 kS/s, analog core and sequencer | | 285.1 | | | uW | extracted core and flow | CI |
+| power, macro | 31.25 kS/s, analog core and sequencer | | 66.2 | | | uW | extracted core and flow | CI |
 | input range | vinp - vinn | -0.6 | | +0.6 | | V | design | |
 | input common mode | | | 0.6 | | | V | design | |
-| input capacitance | sampling capacitors Cs + Cf of set A, each input | 362 | 402 | 441 | | fF | extracted array | M |
-| input current | average, 0.25 LSB, 250 kS/s, vinp | | 0.010 | | | uA | extracted core | V |
-| reference current | average from vrefp, 0.25 LSB, 250 kS/s | | 7.67 | | | uA | extracted core | V |
+| input capacitance | sampling capacitors Cs + Cf of set A, each input | 362 | 402 | 441 | | fF | extracted array | CI |
+| input current | average into vinp, over the DC inputs of the converter rows | -0.030 | 0.010 | 0.064 | | uA | extracted core | CI |
+| reference current | average from vrefp, over the same runs | 6.76 | 7.67 | 8.39 | | uA | extracted core | CI |
 | bias current | into ibias | | 10 | | | uA | design | |
-| input-referred noise | one conversion, at 85 C | 460 | 472 | 568 | | uV rms | .noise estimate | M |
+| input-referred noise | one conversion, at 85 C | 460 | 472 | 568 | | uV rms | .noise estimate | CI |
 | start-up | rst_n rising to the first valid code | | 136 | | | rising clock edges | RTL | S |
-| start-up | OTA current error at the end of the wait | | 0.0016 | 0.0082 | at most 5 | % | extracted core | C |
-| start-up | output common-mode error at the end of the wait | | 0.63 | 1.79 | at most 20 | mV | extracted core | C |
-| start-up | boost capacitor error at the end of the wait | | 0.0074 | 0.0094 | at most 5 | % | extracted core | C |
-| setup slack | sequencer at 25 MHz, slow and fast corners, 5 % derate | 3.51 | | | at least 0 | ns | flow | F |
-| hold slack | the same | 0.14 | | | at least 0 | ns | flow | F |
-| area, drawn analog blocks | OTA 9837, CMFB 1640, Cs/Cf array 4445 | | 15922 | | | um2 | layout | C |
-| area, sequencer | placed standard cells (core 24251 um2 at 55 % use) | | 14390 | | | um2 | flow | F |
+| start-up | OTA current error at the end of the wait | | 0.0016 | 0.0082 | at most 5 | % | extracted core | CI |
+| start-up | output common-mode error at the end of the wait | | 0.63 | 1.79 | at most 20 | mV | extracted core | CI |
+| start-up | boost capacitor error at the end of the wait | | 0.0074 | 0.0094 | at most 5 | % | extracted core | CI |
+| setup slack | sequencer at 25 MHz, slow and fast corners, 5 % derate | 3.51 | | | at least 0 | ns | flow | CI |
+| hold slack | the same | 0.14 | | | at least 0 | ns | flow | CI |
+| area, drawn analog blocks | OTA 9837, CMFB 1640, Cs/Cf array 4445 | | 15922 | | | um2 | layout | CI |
+| area, sequencer | placed standard cells (core 24251 um2 at 55 % use) | | 14390 | | | um2 | flow | CI |
 
 The code error is code - 512 - Vin/LSB + 0.25, so an ideal converter reads 0. The
 slow-speed row reaches -4 LSB at ff_hot and 499.25 LSB. The model's parameters show
@@ -152,26 +153,17 @@ times the clock ratio, because almost all of it is clocked, and was not run in t
 The whole macro is not drawn yet, so its area is not known. The bootstraps, switches,
 comparators, ladder, bias and phase driver are schematics.
 
-Runs:
-
-- C: the whole CI run of commit f1839c1 (`bash .ci/run` on a clean clone). The
-  circuits and layouts have not changed since, and the benches of these rows only by
-  two current prints added to the converter deck.
-- M: `signoff sim signoff/sensorcyclicadc.toml model --corner CORNER --samples 0` at
-  commit 8289e3c, one run a corner.
-- F: `signoff sim signoff/sensorcyclicadc.toml flow --corner tt --samples 0` at commit
-  2e21bf8.
-- S: a one-off Icarus testbench of rtl/sequencer.sv at commit 1fa1b3a that counts
-  rising clock edges from the release of rst_n (between two edges) to valid. It is not
-  kept.
-- V: `signoff sim signoff/sensorcyclicadc.toml converter --corner tt --samples 0 --at slow=0 --at vin_lsb=0.25`
-  at commit 060cb8a.
+The typical input and reference currents are at 0.25 LSB and 250 kS/s. The run S is a
+one-off Icarus testbench of rtl/sequencer.sv at commit 1fa1b3a that counts rising clock
+edges from the release of rst_n (between two edges) to valid. It is not kept.
 
 ## Plots
 
-The model's spectrum at both speeds and its DNL and INL at tt come from run M at tt,
+The model's spectrum at both speeds and its DNL and INL at tt come from the CI run's
+model bench at tt,
 made by `PYTHONPATH=. python3 doc/plots/plot_model.py RUN_FOLDER doc/plots/model_tt TITLE`
-(it needs matplotlib). The sampler's spectrum is from run C at ss_cold. The layouts are
+(it needs matplotlib). The sampler's spectrum is from the CI run of commit f1839c1 at ss_cold, whose held
+samples are identical to those of the CI run of 7ff308a. The layouts are
 drawn by doc/plots/plot_layout.py from the GDS files that `make layout` and `make flow`
 build.
 

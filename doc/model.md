@@ -59,9 +59,10 @@ error do not clip the peaks.
 
 ## Results
 
-From `signoff sim signoff/sensorcyclicadc.toml model --corner CORNER --samples 0` at
-commit 8289e3c, one run a corner. The parameters came from the extracted OTA, CMFB and
-capacitor array with the other blocks as schematics.
+From the model bench in the whole CI run of commit 7ff308a, which gave the same
+figures as `signoff sim signoff/sensorcyclicadc.toml model --corner CORNER --samples 0`
+at commit 8289e3c. The parameters came from the extracted OTA, CMFB and capacitor array
+with the other blocks as schematics.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
@@ -73,9 +74,10 @@ capacitor array with the other blocks as schematics.
 | inl_lsb | 0.280 | 0.287 | 0.269 | 0.321 | |
 | gain_agreement_pct | 0.0236 | 0.0250 | 0.0231 | 0.0374 | at most 0.1 |
 | noise_input_estimate_uvrms | 472.1 | 460.4 | 460.4 | 568.3 | |
-| run time of one corner | 266 s | 261 s | 253 s | 266 s | |
+| run time of one corner | 229 s | 235 s | 229 s | 219 s | |
 
-The four runs shared the machine, one thread each. The SNDR is set by noise: the
+The run times are from the CI run, which ran other benches beside these, one thread
+each. The SNDR is set by noise: the
 ideal model (no parameters loaded) gives 61.5 dB at -0.5 dBFS, and the 85 C noise estimate takes it to
 about 57 dB, and to 55.7 dB at ff_hot, where the residue noise is largest. That misses
 the 56 dB stretch row at ff_hot, which is listed in signoff/pending. The gain agreement
@@ -86,9 +88,9 @@ Cf (doc/model_parameters.md).
 ## Against the transistor converter
 
 The model's codes for the seven DC inputs of the converter rows, from the tt parameters
-of the run above with the noise left out (`make model-dc`), set beside the transistor
-converter's codes at tt and 250 kS/s from the CI run of commit f1839c1. That run
-simulated the same circuits and layouts.
+of the `signoff sim` run at 8289e3c with the noise left out (`make model-dc`), set
+beside the transistor converter's codes at tt and 250 kS/s from the CI run of commit
+f1839c1 (the CI run of 7ff308a gave the same codes).
 
 | Input (LSB) | Ideal code | Model | Transistors |
 |---|---|---|---|
