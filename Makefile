@@ -10,7 +10,7 @@ RTL      := rtl/sequencer.sv
 COSIM    := $(BUILD)/rtl/sequencer
 TB       := $(BUILD)/rtl/sequencer_tb
 
-.PHONY: all setup rtl layout pytest sequencer-test sequencer-model signoff test convert crossings model-dc clean
+.PHONY: all setup rtl layout pytest sequencer-test sequencer-model signoff test convert crossings model-dc flow clean
 
 all: rtl layout
 
@@ -81,7 +81,6 @@ crossings: setup layout
 	$(PYTHON) crossings/report.py crossings/crossings.toml $(BUILD)/signoff/crossings/spec/values.csv doc/crossings.md
 
 # sequencer through the stock OpenROAD flow, rebuilt from scratch
-.PHONY: flow
 flow:
 	flow/run.sh
 

@@ -41,7 +41,7 @@ def model_gains(output):
         found = re.findall(rf"^interstage_gain_{capacitor_set} = (\S+)$", output, flags=re.MULTILINE)
         if len(found) != 1:
             raise records.RecordError(f"the model printed no single interstage gain of set {capacitor_set}")
-        gains[capacitor_set] = records._number(found[0], "model output")
+        gains[capacitor_set] = records.number(found[0], "model output")
     return gains
 
 

@@ -4,7 +4,7 @@ import math
 import os
 import re
 
-from .records import RecordError, read_pairs
+from .records import RecordError
 from .settling import interstage_gain, value_at
 
 BOLTZMANN = 1.380649e-23
@@ -29,11 +29,6 @@ def check_log(text, where="ngspice"):
         for pattern in ERROR_PATTERNS:
             if pattern.search(line):
                 raise RecordError(f"{where}:{n}: {line.strip()}")
-
-
-def read_results(path, names):
-    """'name value' lines that a deck wrote, every name required."""
-    return read_pairs(path, names)
 
 
 def read_waveforms(path, names):

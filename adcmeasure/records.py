@@ -7,7 +7,8 @@ class RecordError(ValueError):
     """A bench output that is missing, empty or not what the bench writes."""
 
 
-def _number(text, where):
+def number(text, where):
+    """A finite number from a field, or a RecordError that says where."""
     try:
         value = float(text)
     except ValueError:
@@ -24,7 +25,7 @@ def read_column(path):
             lines = handle.read().splitlines()
     except OSError as error:
         raise RecordError(f"{path}: {error.strerror}") from None
-    values = [_number(line.strip(), f"{path}:{n}") for n, line in enumerate(lines, 1) if line.strip()]
+    values = [number(line.strip(), f"{path}:{n}") for n, line in enumerate(lines, 1) if line.strip()]
     if not values:
         raise RecordError(f"{path}: no samples")
     return values
@@ -44,7 +45,7 @@ def read_pairs(path, required=()):
             continue
         if len(fields) != 2:
             raise RecordError(f"{path}:{n}: expected 'name value': {line!r}")
-        pairs[fields[0]] = _number(fields[1], f"{path}:{n}")
+        pairs[fields[0]] = number(fields[1], f"{path}:{n}")
     missing = [name for name in required if name not in pairs]
     if missing:
         raise RecordError(f"{path}: missing {', '.join(missing)}")
@@ -65,7 +66,7 @@ def read_table(path, columns):
             continue
         if len(fields) != columns:
             raise RecordError(f"{path}:{n}: expected {columns} columns: {line!r}")
-        rows.append([_number(field, f"{path}:{n}") for field in fields])
+        rows.append([number(field, f"{path}:{n}") for field in fields])
     if not rows:
         raise RecordError(f"{path}: no rows")
     return rows

@@ -8,7 +8,7 @@ module converter_tb;
   localparam real FULL_SCALE = 1.2;
 
   string params, mode, out_path, dc_list;
-  int    slow_pin, samples, cycles, fd, code, dc_fd, count;
+  int    slow_pin, samples, cycles, fd, dc_fd;
   real   amplitude_dbfs, amplitude, vin, vin_lsb, lsb, ramp_over;
 
   initial begin

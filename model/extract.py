@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from adcmeasure import modelparams as mp  # noqa: E402
-from adcmeasure.records import RecordError  # noqa: E402
+from adcmeasure.records import RecordError, read_pairs  # noqa: E402
 
 DECKS = os.path.join(ROOT, "benches", "model")
 EDGE = 1e-9
@@ -120,7 +120,7 @@ def capacitors(runner, env):
     # The same array in ngspice, so a misread netlist or kit model cannot pass.
     folder = runner.run("caps", [f".include {DECKS}/caps.sp"])
     names = [f"{name}_{bank}_{side}" for bank in ("a", "b") for side in ("p", "n") for name in ("cs", "cf")]
-    simulated = mp.read_results(os.path.join(folder, "caps.txt"), names)
+    simulated = read_pairs(os.path.join(folder, "caps.txt"), names)
     for (bank, side), values in sets.items():
         for index, name in enumerate(("cs", "cf")):
             read = values[index]
@@ -163,7 +163,7 @@ def amplify_ac(runner, caps, slow):
                         held_params(AMPLIFY, slow, caps))
     names = ["out_difference", "temp_c", "gain_re", "gain_im", "v_sum_re", "v_sum_im", "v_out_re",
              "v_out_im", "v_ota_re", "v_ota_im", "i_ota_re", "i_ota_im"]
-    r = mp.read_results(os.path.join(folder, "ac.txt"), names)
+    r = read_pairs(os.path.join(folder, "ac.txt"), names)
     gain = complex(r["gain_re"], r["gain_im"])
     if gain.real <= 0:
         raise RecordError(f"{name}: the OTA gain has the wrong sign at 10 Hz ({gain:.4g})")
@@ -183,7 +183,7 @@ def held_noise(runner, caps, levels, slow, held_set, name):
             f".include {DECKS}/held.sp", f".include {DECKS}/held_noise.sp"]
     folder = runner.run(name, body, held_params(levels, slow, caps), {"noise_low": NOISE_LOW_HZ},
                         temp=NOISE_TEMP)
-    r = mp.read_results(os.path.join(folder, "noise.txt"), ["temp_c", "noise_vrms"])
+    r = read_pairs(os.path.join(folder, "noise.txt"), ["temp_c", "noise_vrms"])
     if abs(r["temp_c"] - NOISE_TEMP) > 1e-6:
         raise RecordError(f"{name}: ran at {r['temp_c']} C, not {NOISE_TEMP} C")
     if not r["noise_vrms"] > 0:
@@ -194,7 +194,7 @@ def held_noise(runner, caps, levels, slow, held_set, name):
 def resistor_noise_check(runner):
     """The poly resistors must make thermal noise, or the ladder and bias would read quiet."""
     folder = runner.run("rnoise", [f".include {DECKS}/rnoise.sp"], temp=NOISE_TEMP)
-    r = mp.read_results(os.path.join(folder, "rnoise.txt"), ["temp_c", "resistance", "density"])
+    r = read_pairs(os.path.join(folder, "rnoise.txt"), ["temp_c", "resistance", "density"])
     expected = math.sqrt(4 * mp.BOLTZMANN * (r["temp_c"] + 273.15) * r["resistance"])
     ratio = r["density"] / expected
     if not 0.9 < ratio < 1.5:
@@ -369,7 +369,7 @@ def mdac(runner, caps, slow):
 
 def thresholds(runner):
     folder = runner.run("thresholds", [f".include {DECKS}/thresholds.sp"])
-    r = mp.read_results(os.path.join(folder, "thresholds.txt"), ["low_hi", "high_hi", "low_lo", "high_lo"])
+    r = read_pairs(os.path.join(folder, "thresholds.txt"), ["low_hi", "high_hi", "low_lo", "high_lo"])
     return {"hi": mp.bracket_middle(r["low_hi"], r["high_hi"], (0.075, 0.225)),
             "lo": mp.bracket_middle(r["low_lo"], r["high_lo"], (-0.225, -0.075))}
 
