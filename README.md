@@ -36,8 +36,9 @@ the same figures as the CI run of commit f1839c1, before the model, the sequence
 testbench and its flow were built. "model" in the Source column means the real-number
 model with this corner's parameters from transistor runs on the extracted core
 (doc/model.md), "RTL" the sequencer in Icarus and "flow" its OpenROAD layout. The
-commits after 7ff308a change only documents. doc/datasheet.md gives the figures as a
-chip integrator reads them, with min, typical and max over the corners.
+whole CI run of commit 8f01bdd, which tidied how the model bench reads its files, gave
+every figure the same in 64.2 minutes, and the commits after it change only this README.
+doc/datasheet.md gives the figures as a chip integrator reads them, with min, typical and max over the corners.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
