@@ -7,7 +7,7 @@ VIN_LSB  ?= 128.25
 CORNER   ?= tt
 
 RTL      := rtl/sequencer.sv
-COSIM    := $(BUILD)/rtl/sequencer
+GATES    := $(BUILD)/rtl/sequencer_gates.sp
 TB       := $(BUILD)/rtl/sequencer_tb
 
 .PHONY: all setup rtl layout pytest sequencer-test sequencer-model signoff test convert crossings model-dc flow clean
@@ -17,12 +17,13 @@ all: rtl layout
 setup:
 	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir numpy pytest
 
-# sequencer for d_cosim, one vvp image
-rtl: $(COSIM)
+# sequencer as XSPICE gates and flip-flops for the converter benches
+rtl: $(GATES)
 
-$(COSIM): rtl/sequencer_cosim.sv $(RTL)
+$(GATES): rtl/sequencer_xspice.ys rtl/xspice_netlist.py $(RTL)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ rtl/sequencer_cosim.sv $(RTL)
+	yosys -q -l $(BUILD)/rtl/sequencer_xspice.log -s rtl/sequencer_xspice.ys -p "write_json $(BUILD)/rtl/sequencer.json"
+	$(PYTHON) rtl/xspice_netlist.py $(BUILD)/rtl/sequencer.json sequencer sequencer_gates $@
 
 $(TB): tests/sequencer/sequencer_tb.sv $(RTL)
 	mkdir -p $(dir $@)

@@ -17,6 +17,12 @@ def code_error_lsb(code, vin_lsb):
     return code - HALF - vin_lsb + 0.25
 
 
+def code_error_clamped_lsb(code, vin_lsb):
+    """code_error_lsb with an input beyond the range taken at the middle of the end
+    bin, so an over-range input read as 0 or 1023 has no error."""
+    return code_error_lsb(code, min(max(vin_lsb, -HALF + 0.25), HALF - 0.75))
+
+
 def logic_level(level, vdd):
     """A digital output in volts as 0 or 1. Between 20% and 80% of the supply it
     is not a logic level and fails."""

@@ -5,6 +5,7 @@ import os
 import sys
 
 from . import codes, records, settling, spectrum, thresholds
+from . import conversions as conversions_module
 
 
 def _run_dir():
@@ -23,18 +24,34 @@ def sampler(folder):
     print(f"sndr_db = {spectrum.sndr_db(samples):.3f}")
 
 
-BIT_NAMES = [f"d{bit}" for bit in range(codes.BITS - 1, -1, -1)]
-
-
 def converter(folder):
-    """converter.txt: vin_lsb, vdd, the valid level and the output bits d9 to d0
-    as volts, all read at one instant."""
-    pairs = records.read_pairs(os.path.join(folder, "converter.txt"), ["vin_lsb", "vdd", "valid"] + BIT_NAMES)
-    if not pairs["valid"] > 0.8 * pairs["vdd"]:
-        raise records.RecordError(f"valid is at {pairs['valid']:.3f} V where the code was read")
-    code = codes.code_from_levels([pairs[name] for name in BIT_NAMES], pairs["vdd"])
-    print(f"code = {code}")
-    print(f"code_error_lsb = {codes.code_error_lsb(code, pairs['vin_lsb']):.3f}")
+    """Conversions from power-up without reset: a code for each of conversions 2
+    to n, judged, and for the first one none or one that is not judged (at the
+    slow speed the first conversion is a speed change, so valid stays low)."""
+    found, timing = conversions_module.read(folder)
+    count = int(timing["conversions"])
+    indices = [conversions_module.conversion_index(instant, timing) for instant, _, _ in found]
+    judged = [entry for entry, index in zip(found, indices) if index >= 2]
+    if sorted(index for index in indices if index >= 2) != list(range(2, count + 1)) or min(indices, default=1) < 1:
+        raise records.RecordError(f"codes of conversions {indices}, expected one for each of 2 to {count}")
+    for _, code, vin_lsb in judged:
+        print(f"code = {code}")
+        print(f"vin_lsb = {vin_lsb:.3f}")
+        print(f"code_error_lsb = {codes.code_error_lsb(code, vin_lsb):.3f}")
+
+
+def converter_sequence(folder):
+    """Over-range inputs, a reset and a sine: every code given with valid high is
+    judged, an over-range one against the end code. conversions is the least
+    number of codes the run must give."""
+    found, timing = conversions_module.read(folder)
+    conversions = int(timing["conversions"])
+    if len(found) < conversions:
+        raise records.RecordError(f"{len(found)} codes given with valid high, expected at least {conversions}")
+    for _, code, vin_lsb in found:
+        print(f"code = {code}")
+        print(f"vin_lsb = {vin_lsb:.3f}")
+        print(f"code_error_lsb = {codes.code_error_clamped_lsb(code, vin_lsb):.3f}")
 
 
 def mdac_settle(folder):
@@ -65,7 +82,8 @@ def threshold_core(folder):
     print(f"threshold_error_mv = {error:.2f}")
 
 
-STEPS = {"sampler": sampler, "converter": converter, "mdac_settle": mdac_settle,
+STEPS = {"sampler": sampler, "converter": converter, "converter_sequence": converter_sequence,
+         "mdac_settle": mdac_settle,
          "threshold_core": threshold_core}
 
 

@@ -80,7 +80,8 @@ Xcmfb_high vdd 0 outp_high outn_high vcm ctl_high vpref_high ibias cm_p1 cm_p1_b
 * Outputs forced for the operating point and released at t = 0
 .ic v(outp_low)=0.05 v(outn_low)=0.05 v(outp_high)={vdd-0.05} v(outn_high)={vdd-0.05}
 
-.tran 1n {2.05u*scale}
+* The slow speed stretches every phase eight times, and the step bound with it.
+.tran {scale*1n} {2.05u*scale}
 .save v(outp_low) v(outn_low) v(outp_high) v(outn_high) v(vcm)
 .meas tran low_cm find par('abs((v(outp_low)+v(outn_low))/2 - v(vcm))') at={2u*scale}
 .meas tran high_cm find par('abs((v(outp_high)+v(outn_high))/2 - v(vcm))') at={2u*scale}

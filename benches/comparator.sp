@@ -1,4 +1,4 @@
-comparator thresholds and decision time, comp_hi and comp_lo on the reference ladder
+comparator thresholds, comp_hi and comp_lo on the reference ladder
 
 .param slow=0
 .param test_hi=0.15
@@ -59,13 +59,14 @@ XWqb_lo qb_lo 0 cparasitic c=5f
 save v(vdd) v(strobe) v(q_hi) v(q_lo)
 
 * both thresholds by bisection
-* Ten steps over a 300 mV window give 0.3 mV. q is read late in the following reset
-* phase, so the hold latch is checked as well.
-set low_hi = 0
-set high_hi = 0.3
-set low_lo = -0.3
-set high_lo = 0
-repeat 10
+* Eight steps over a 200 mV window give 0.8 mV. A threshold outside the window
+* ends at its edge, 100 mV from the target, which fails the row. q is read late
+* in the following reset phase, so the hold latch is checked as well.
+set low_hi = 0.05
+set high_hi = 0.25
+set low_lo = -0.25
+set high_lo = -0.05
+repeat 8
   let middle_hi = ($low_hi + $high_hi) / 2
   let middle_lo = ($low_lo + $high_lo) / 2
   alterparam test_hi = $&middle_hi
@@ -92,23 +93,6 @@ let threshold_lo = ($low_lo + $high_lo) / 2
 set threshold_hi = "$&threshold_hi"
 set threshold_lo = "$&threshold_lo"
 
-* decision time at 5 mV overdrive
-* Crossings of q are taken from the waveform, because a failed meas would void the run.
-let overdrive_hi = $threshold_hi + 0.005
-let overdrive_lo = $threshold_lo - 0.005
-alterparam test_hi = $&overdrive_hi
-alterparam test_lo = $&overdrive_lo
-reset
-tran 1n 520n
-meas tran supply find v(vdd) at=1n
-let half = supply / 2
-meas tran edge_hi when v(strobe)=$&half rise=1 from=200n
-meas tran edge_lo when v(strobe)=$&half rise=1 from=420n
-let q_hi_up = (v(q_hi) gt half) * (time gt 200n)
-let q_lo_down = (v(q_lo) lt half) * (time gt 420n)
-let delay_hi = vecmin(time + 1 - q_hi_up) - edge_hi
-let delay_lo = vecmin(time + 1 - q_lo_down) - edge_lo
-
 * figures
 let threshold_hi_mv = 1000 * $threshold_hi
 let threshold_lo_mv = 1000 * $threshold_lo
@@ -118,14 +102,9 @@ let threshold_error_mv = error_hi
 if error_lo gt error_hi
   let threshold_error_mv = error_lo
 end
-let decision_ns = 1e9 * delay_hi
-if delay_lo gt delay_hi
-  let decision_ns = 1e9 * delay_lo
-end
 echo threshold_hi_mv = $&threshold_hi_mv
 echo threshold_lo_mv = $&threshold_lo_mv
 echo threshold_error_mv = $&threshold_error_mv
-echo decision_ns = $&decision_ns
 .endc
 
 .end

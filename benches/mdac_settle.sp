@@ -1,10 +1,10 @@
 mdac_settle: residue settling in a 160 ns amplify, and the static interstage gain from a 1 us one
 .param vin_diff=0.16
-.param stretch=0
+.param stretch=840n
 .param hc=20n
 
 * half-clock grid of the sequencer: 32 clocks of wait, then track, the hold slot and
-* one amplify slot of set B with d = +1. stretch lengthens the amplify to 1 us.
+* one amplify slot of set B with d = +1, stretched to 1 us.
 .param c0={64*hc}
 .param t_hold_end={c0 + 99*hc}
 .csparam t_hold_end={t_hold_end} t_amp_short={c0 + 110*hc} t_amp_long={c0 + 110*hc + 840n}
@@ -89,47 +89,41 @@ Xcore vdd 0 vinp vinn vrefp vrefn ibias
 .tran 1n {c0 + 120*hc + 840n} uic
 
 .control
-* Each run gets a plot of its own, so results are kept in control variables.
+* No edge moves before the 160 ns point when the amplify is stretched, so one run
+* gives the residue at 160 ns and at 1 us. Each run gets a plot of its own, so
+* results are kept in control variables.
 
-* input a, 160 ns and 1 us
+* input a
 run
 meas tran v0_a_p find v(xcore.outp) at=$&t_hold_end
 meas tran v0_a_n find v(xcore.outn) at=$&t_hold_end
 meas tran v1_as_p find v(xcore.outp) at=$&t_amp_short
 meas tran v1_as_n find v(xcore.outn) at=$&t_amp_short
+meas tran v1_al_p find v(xcore.outp) at=$&t_amp_long
+meas tran v1_al_n find v(xcore.outn) at=$&t_amp_long
 let res = v0_a_p - v0_a_n
 set v0_a = "$&res"
 let res = v1_as_p - v1_as_n
 set v1_a_short = "$&res"
-
-alterparam stretch=840n
-reset
-run
-meas tran v1_al_p find v(xcore.outp) at=$&t_amp_long
-meas tran v1_al_n find v(xcore.outn) at=$&t_amp_long
 let res = v1_al_p - v1_al_n
 set v1_a_long = "$&res"
 
-* input b, 1 us and 160 ns
+* input b
 alterparam vin_diff=0.30
 reset
 run
 meas tran v0_b_p find v(xcore.outp) at=$&t_hold_end
 meas tran v0_b_n find v(xcore.outn) at=$&t_hold_end
+meas tran v1_bs_p find v(xcore.outp) at=$&t_amp_short
+meas tran v1_bs_n find v(xcore.outn) at=$&t_amp_short
 meas tran v1_bl_p find v(xcore.outp) at=$&t_amp_long
 meas tran v1_bl_n find v(xcore.outn) at=$&t_amp_long
 let res = v0_b_p - v0_b_n
 set v0_b = "$&res"
-let res = v1_bl_p - v1_bl_n
-set v1_b_long = "$&res"
-
-alterparam stretch=0
-reset
-run
-meas tran v1_bs_p find v(xcore.outp) at=$&t_amp_short
-meas tran v1_bs_n find v(xcore.outn) at=$&t_amp_short
 let res = v1_bs_p - v1_bs_n
 set v1_b_short = "$&res"
+let res = v1_bl_p - v1_bl_n
+set v1_b_long = "$&res"
 
 echo "v0_a $v0_a" > residues.txt
 echo "v1_a_short $v1_a_short" >> residues.txt

@@ -1,15 +1,22 @@
 startup: whole core from a supply ramp, sequencer running, state at the end of the power-up wait
 .param slow=0
-.param vin_lsb=0.25
 .param tclk=40n
 .param t_release={5*tclk}
-.param t_mux=1
+.param t_reset_low=1
+.param t_reset_high=2
 
 * the wait ends when the first conversion starts, 34.5 clocks after reset falls; the
 * settled state is read in the second conversion's track phase, 140 clocks later
 .param t_wait_end={39.5*tclk - 1n}
 .param t_settled={179.5*tclk}
+.param t_stop={t_settled + 1n}
 .csparam t_wait_end={t_wait_end} t_settled={t_settled} vdd_value={vdd}
+
+* input at 0.25 LSB from the multiplexer's 1 kOhm
+Vinp vinp_source 0 pwl(0 0 {t_ramp} {0.6 + 0.25*1.2/2048})
+Rinp vinp_source vinp 1k
+Vinn vinn_source 0 pwl(0 0 {t_ramp} {0.6 - 0.25*1.2/2048})
+Rinn vinn_source vinn 1k
 
 .include benches/include/converter_fixture.sp
 
@@ -21,12 +28,10 @@ startup: whole core from a supply ramp, sequencer running, state at the end of t
 * then fails rather than read the wrong device.
 .save @n.xcore.xota.x39.nsg13_lv_pmos[ids] @n.xcore.xota.x57.nsg13_lv_pmos[ids]
 .save @n.xcore.xota.x87.nsg13_lv_pmos[ids] @n.xcore.xota.x88.nsg13_lv_pmos[ids]
-* step bound and tolerance as in the converter deck
-.option reltol=1e-5
-.tran 0.5n {t_settled + 1n} 0 0.25n uic
+.include benches/include/converter_tran.sp
 
 .control
-run
+.include benches/include/converter_run.sp
 
 * OTA first-stage current, from its tail devices
 let tail_ab = @n.xcore.xota.x39.nsg13_lv_pmos[ids] + @n.xcore.xota.x57.nsg13_lv_pmos[ids]

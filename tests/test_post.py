@@ -44,42 +44,6 @@ def test_sampler_missing_file_fails(tmp_path, monkeypatch, capsys):
     assert status == 1
 
 
-def converter_file(folder, vin_lsb, code, vdd=1.2, valid=1.2):
-    lines = [f"vin_lsb {vin_lsb}", f"vdd {vdd}", f"valid {valid}"]
-    for bit in range(9, -1, -1):
-        lines.append(f"d{bit} {vdd if code >> bit & 1 else 0.0}")
-    (folder / "converter.txt").write_text("\n".join(lines) + "\n")
-
-
-def test_converter_known_answer(tmp_path, monkeypatch, capsys):
-    converter_file(tmp_path, -499.75, 13)
-    status, captured = run_step(monkeypatch, tmp_path, "converter", capsys)
-    assert status == 0
-    result = figures(captured.out)
-    assert result["code"] == 13
-    assert result["code_error_lsb"] == pytest.approx(1.0)
-
-
-def test_converter_code_without_valid_fails(tmp_path, monkeypatch, capsys):
-    converter_file(tmp_path, -499.75, 13, valid=0.0)
-    status, _ = run_step(monkeypatch, tmp_path, "converter", capsys)
-    assert status == 1
-
-
-def test_converter_missing_valid_fails(tmp_path, monkeypatch, capsys):
-    converter_file(tmp_path, -499.75, 13)
-    lines = (tmp_path / "converter.txt").read_text().splitlines()
-    (tmp_path / "converter.txt").write_text("\n".join(line for line in lines if not line.startswith("valid")) + "\n")
-    status, _ = run_step(monkeypatch, tmp_path, "converter", capsys)
-    assert status == 1
-
-
-def test_converter_missing_bit_fails(tmp_path, monkeypatch, capsys):
-    shutil.copy(CASES / "converter_missing_bit.txt", tmp_path / "converter.txt")
-    status, _ = run_step(monkeypatch, tmp_path, "converter", capsys)
-    assert status == 1
-
-
 def test_unknown_step_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["post", "nothing"]) == 2

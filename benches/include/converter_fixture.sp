@@ -1,37 +1,30 @@
-* converter fixture: bench sources, the sequencer in d_cosim and the analog core
-* needs .params vin_lsb, slow, tclk, t_release and t_mux
+* converter fixture: bench sources, the sequencer and the analog core
+* needs .params slow, tclk, t_release, t_reset_low and t_reset_high, and the input
+* sources (vinp and vinn through their source resistance) from the deck
 .include circuits/adc_core.sp
 
 .include benches/include/core_supplies.sp
 
-* input from the multiplexer, 1 kOhm a side, moving to the opposite full scale at t_mux
-.param lsb={1.2/1024}
-.param vin_other={vin_lsb > 0 ? -0.6 : 0.6}
-Vinp vinp_source 0 pwl(0 0 {t_ramp} {0.6 + vin_lsb*lsb/2} {t_mux} {0.6 + vin_lsb*lsb/2}
-+ {t_mux + 1n} {0.6 + vin_other/2})
-Rinp vinp_source vinp 1k
-Vinn vinn_source 0 pwl(0 0 {t_ramp} {0.6 - vin_lsb*lsb/2} {t_mux} {0.6 - vin_lsb*lsb/2}
-+ {t_mux + 1n} {0.6 - vin_other/2})
-Rinn vinn_source vinn 1k
-
 * clock, reset and speed pin
 Vclk clk_source 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2 - 1n} {tclk})
 Rclk clk_source clk 50
-Vrst rst_source 0 pwl(0 0 {t_release} 0 {t_release + 1n} {vdd})
+Vrst rst_source 0 pwl(0 0 {t_release} 0 {t_release + 1n} {vdd} {t_reset_low} {vdd}
++ {t_reset_low + 1n} 0 {t_reset_high} 0 {t_reset_high + 1n} {vdd})
 Rrst rst_source rst_n 50
 Vslow slow_source 0 pwl(0 0 {t_ramp} {slow*vdd})
 Rslow slow_source slow_pin 50
 
-* sequencer in d_cosim
+* sequencer, synthesised from rtl/sequencer.sv into XSPICE gates and flip-flops
+* (build/rtl/sequencer_gates.sp, made by make rtl)
+.include build/rtl/sequencer_gates.sp
 Ain [clk rst_n slow_pin comp_hi comp_lo] [dclk drst dslow dhi dlo] to_logic
 * one threshold, so no edge passes through the unknown state and clocks a flop twice
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
-Aseq [dclk drst dslow dhi dlo]
-+ [q_a_in q_a_res_s q_a_res_f q_a_sum q_a_ref q_a_d1p q_a_d1n q_a_d2p q_a_d2n
+Xseq dclk drst dslow dhi dlo
++ q_a_in q_a_res_s q_a_res_f q_a_sum q_a_ref q_a_d1p q_a_d1n q_a_d2p q_a_d2n
 + q_b_res_s q_b_sum q_b_ref q_b_d1p q_b_d1n q_b_d2p q_b_d2n
 + q_strobe_odd q_strobe_even q_cm_p1 q_cm_p2 q_cm_init q_bias_slow
-+ q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1 q_d0 q_valid q_track] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer"]
++ q_d0 q_d1 q_d2 q_d3 q_d4 q_d5 q_d6 q_d7 q_d8 q_d9 q_valid q_track sequencer_gates
 
 * sequencer outputs, as its output stage drives them
 Aout [q_a_in q_a_res_s q_a_res_f q_a_sum q_a_ref q_a_d1p q_a_d1n q_a_d2p q_a_d2n
