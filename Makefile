@@ -3,7 +3,7 @@
 PYTHON   ?= python3
 BUILD    := build
 CONFIG   := signoff/sensorcyclicadc.toml
-VIN_LSB  ?= 128.25
+INPUTS   ?= 2
 CORNER   ?= tt
 
 RTL      := rtl/sequencer.sv
@@ -60,9 +60,9 @@ signoff: rtl layout
 
 test: pytest sequencer-test signoff
 
-# one DC input on the transistor converter at one corner
+# one input sequence (1 to 4) on the transistor converter at one corner
 convert: setup rtl layout
-	signoff sim $(CONFIG) converter --corner $(CORNER) --samples 0 --at slow=0 --at vin_lsb=$(VIN_LSB)
+	signoff sim $(CONFIG) converter --corner $(CORNER) --samples 0 --at slow=0 --at inputs=$(INPUTS)
 
 # the model's codes for the converter rows' DC inputs, from one model run's
 # parameters, to set beside the transistor converter's codes (outside CI)

@@ -155,13 +155,12 @@ simulation or by reading the RTL and decks. The row numbers continue those above
        invalid one after the speed change, so no row judged a conversion in steady
        state.
      - S
-     - The d_cosim wrapper carries valid and track out on a second output port (the
-       Icarus bridge stalls only on a port wider than 32 bits). The converter deck runs
-       to the start of the third conversion and reads the code of the second one where
-       valid is high. A run with no valid there voids itself, and the post step fails a
-       code read with valid low.
-     - converter rows as locked, on the second conversion. tests/test_post.py: a code
-       with valid low, and one with valid missing, fail.
+     - The converter decks write valid, track and the output bits on a grid of an
+       eighth of a clock, and the post step reads a code only where valid is high. The
+       locked rows now convert sequences from power-up and judge every conversion but
+       the first, which at the slow speed gives no code at all.
+     - converter rows as locked. tests/test_conversions.py: a conversion without its
+       code, and a run with fewer codes than conversions, fail.
    * - 17
      - The OTA ran open loop through the power-up wait, so an offset railed one output,
        and the CMFB's own operating point was read by no bench.

@@ -149,7 +149,7 @@ CI does not install. The third harmonic, folded to bin 29, is the largest spur.
 On a fresh machine of this project's kind, from the repository root:
 
 ```
-make convert            # one DC input (VIN_LSB=128.25 by default) through the transistor converter at tt
+make convert            # one input sequence (INPUTS=2 by default) through the transistor converter at tt
 make crossings          # each block's shortest bench at the crossings of the ranges, into doc/crossings.md
 make sequencer-model    # the sequencer testbench against the model, ideal and with typed-in parameters
 make flow               # the sequencer through the OpenROAD flow, with slack, area and power
@@ -157,9 +157,10 @@ make model-dc           # the model's codes for the converter rows' DC inputs, f
 bash .ci/run            # what CI runs: Python tests, the sequencer testbench and signoff, whole
 ```
 
-`make convert` installs numpy and pytest if they are missing, builds the sequencer for
-d_cosim and the three layouts, and prints the code and the code error. `make convert
-VIN_LSB=-250.75 CORNER=ss_cold` picks another input or corner. `.ci/run` installs what it
+`make convert` installs numpy and pytest if they are missing, builds the sequencer's
+gate netlist for the converter benches (Yosys) and the three layouts, and prints every
+judged code and its error. `make convert INPUTS=1 CORNER=ss_cold` picks another
+sequence or corner. `.ci/run` installs what it
 needs (make from Debian, numpy and pytest from PyPI into build/venv) and then calls
 `make test`, which is the test command: `pytest`, the Icarus testbench of the sequencer,
 the layouts (`make layout`, Magic), and `signoff run` on every configuration in signoff/.
@@ -199,8 +200,10 @@ in as schematics through the bench's own `.include` lines.
 | sampler | input bootstraps and set A, 64 conversions of a sine | sfdr_db (Python FFT) |
 | ron_sweep | one bootstrapped residue switch, 0.3 to 0.9 V | ron_max_kohm |
 | startup | whole converter from a supply ramp | ota_current_error_pct, cm_error_mv, boot_error_pct |
-| converter | whole converter with the sequencer in d_cosim, to the code of the second conversion | code_error_lsb, power_uw, oxide_margin_mv, cm_error_mv, wait_difference_mv |
-| converter_mux | the same with a multiplexer step after track falls | code_error_lsb |
+| converter | whole converter with the sequencer as XSPICE gates, DC inputs converted one after another from power-up (`inputs` 1 to 4), every code given with valid high read from a table of the digital outputs | code_error_lsb and power_uw of every conversion but the first, oxide_margin_mv from the second conversion on, cm_error_mv, wait_difference_mv |
+| converter_mux | the same with a multiplexer step to the opposite full scale after track falls in every conversion | code_error_lsb |
+| converter_sequence | +0.65 V, 0.25 LSB, -0.65 V and 0.25 LSB from power-up, then 300.25 LSB cut by a reset during slot 5 and two more conversions of it | code_error_lsb of every code given with valid high, an over-range one against 1023 or 0 |
+| converter_sine | thirteen conversions of a continuous sine at 0.95 of full scale and 46.875 kHz | code_error_lsb of conversions 2 to 13 against the input at each sampling instant |
 | model (command) | this corner's transistor runs for the model's parameters (doc/model_parameters.md), then the model in Icarus: a sine at each speed and a ramp | sndr_fast_db, sndr_slow_db, dnl_lsb, gain_agreement_pct |
 | sequencer (command, no corners) | rtl/sequencer.sv driving the model's phase-driven stage in Icarus, ideal and with typed-in parameters, at both speeds, with speed changes and resets | failures, reset_unknowns |
 | flow (command, no corners) | rtl/sequencer.sv through the kit's stock OpenROAD flow, timed at the slow and fast corners | route_violations, setup_slack_ns, hold_slack_ns, area_um2, power_uw |
@@ -267,7 +270,7 @@ f1839c1 was repeated outside CI with the bound at 0.5 ns and gave the same code 
 |---|---|
 | circuits/ | one block a file, hand-written SPICE; adc_core.sp is the top netlist |
 | layout/ | Magic Tcl scripts of the drawn blocks (OTA, CMFB, capacitor array) |
-| rtl/ | sequencer.sv and its d_cosim wrapper |
+| rtl/ | sequencer.sv, and the Yosys script and converter that make its XSPICE gate netlist for the converter benches |
 | model/ | the real-number model (adc_model.sv), its phase-driven stage for the sequencer testbench, its conversion testbench and the script of its transistor runs |
 | flow/ | the OpenROAD flow script of the sequencer, its configuration and constraints |
 | benches/ | ngspice decks |

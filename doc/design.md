@@ -88,7 +88,7 @@ half-clock 84 of that conversion.
 | CMFB refresh toggles at slot boundaries | it toggles at the boundaries of slots 3 to 10, eight times a conversion | An even number of toggles keeps cm_p1 on rising edges and cm_p2 on falling ones. Slots 1 and 2 would both land within one half-clock of the input sampling. |
 | phase_driver holds buffers and inverters | it also holds one NOR gate, which merges strobe_odd and strobe_even into the comparator clock | The strobe must rise on a rising edge in odd slots and on a falling one in even slots, and every sequencer output comes from a single flop. |
 | the comparator strobes for one half-clock | the strobe is high from s = 10 to s = 1 of the next slot (40 ns) | The same edge rule. The decision is registered at s = 0, 20 ns into the strobe. |
-| the d_cosim wrapper carries every sequencer output | the 22 phases and dout leave on one 32-bit port and valid and track on a second one | ngspice's Icarus bridge stalls on a port wider than 32 bits (see doc/notes). The converter deck reads the code where valid is high. |
+| the converter benches run the sequencer's RTL in d_cosim | they run a Yosys gate netlist of rtl/sequencer.sv as XSPICE gates and flip-flops, and the Icarus testbenches run the RTL | d_cosim cannot take back a step that ngspice rejects, which stopped the converter decks at random (see doc/notes). The converter decks read every code where valid is high. |
 | set A tracks during the power-up wait | the wait pins the summing node for four clocks and then closes the OTA around set A's Cs, charged at the d = 0 DAC levels | A bootstrap charges only while its phase is low, and an OTA left open loop rails its outputs on its offset (see doc/notes). |
 | the CMFB init runs during the wait and after a speed change | it also runs through the track phase of the first conversion after reset or a speed change, until half-clock 84 | The CMFB init then ends with the OTA long in closed loop (see doc/notes). |
 | residue switches open at the strobe edge (s = 10) | they open at s = 11 and close at s = 3 | A bootstrap turning off pulled the residue bus while the comparators integrated (see doc/notes). |
