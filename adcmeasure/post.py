@@ -4,7 +4,13 @@ print figures as 'name = value'. A missing or garbled file exits non-zero."""
 import os
 import sys
 
-from . import codes, records, settling, spectrum, thresholds
+# One BLAS thread, since the pole fit is small. On a loaded machine, threads made it
+# 2.5 minutes instead of one second.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+
+from . import codes, poles, records, settling, spectrum, thresholds  # noqa: E402
 
 
 def _run_dir():
@@ -65,7 +71,22 @@ def threshold_core(folder):
     print(f"threshold_error_mv = {error:.2f}")
 
 
-STEPS = {"sampler": sampler, "converter": converter, "mdac_settle": mdac_settle,
+def ota_cm_ac(folder):
+    """cm_ac.txt: wrdata of four AC responses (o1 and output common mode, vl,
+    vpref), each as frequency, real and imaginary part."""
+    rows = np.array(records.read_table(os.path.join(folder, "cm_ac.txt"), 12))
+    freq = rows[:, 0]
+    if np.any(rows[:, 3::3] != freq[:, None]):
+        raise records.RecordError("cm_ac.txt: responses at different frequencies")
+    responses = (rows[:, 1::3] + 1j * rows[:, 2::3]).T
+    found = poles.loop_margin(freq, responses, band=(5 * freq[0], freq[-1] / 5))
+    print(f"cm_pole_mhz = {found['pole_mhz']:.4f}")
+    print(f"cm_damping = {found['damping']:.4f}")
+    print(f"fit_error = {found['fit_error']:.2e}")
+    print(f"phase_margin_deg = {found['margin_deg']:.3f}")
+
+
+STEPS = {"sampler": sampler, "ota_cm_ac": ota_cm_ac, "converter": converter, "mdac_settle": mdac_settle,
          "threshold_core": threshold_core}
 
 

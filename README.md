@@ -37,7 +37,9 @@ testbench and its flow were built. "model" in the Source column means the real-n
 model with this corner's parameters from transistor runs on the extracted core
 (doc/model.md), "RTL" the sequencer in Icarus and "flow" its OpenROAD layout. The
 whole CI run of commit 8f01bdd, which tidied how the model bench reads its files, gave
-every figure the same in 64.2 minutes, and the commits after it change only this README.
+every figure the same in 64.2 minutes, and the commits after it change only this README. The first-stage common-mode loop row is newer than both runs. Its bench now holds the
+extracted OTA and judges the closed-loop poles, and its figure comes from `signoff sim`
+runs of that bench at the four corners (doc/notes/ota-first-stage-cm-loop.md).
 doc/datasheet.md gives the figures as a chip integrator reads them, with min, typical and max over the corners.
 
 | Row | Limit | Worst | Where | Source | Status |
@@ -73,7 +75,7 @@ doc/datasheet.md gives the figures as a chip integrator reads them, with min, ty
 | setup slack, slow and fast corners, 5 % derate | at least 0 ns | 3.51 ns | slow corner | flow | met |
 | hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.14 ns | fast corner | flow | met |
 | common mode 2 us after a forced start, both speeds (project) | at most 20 mV | 8.6 mV | ss_cold, fast | extracted core | met |
-| OTA first-stage common-mode loop margin (project) | at least 45 deg | 63.8 deg | ff_hot, fast | extracted core | met |
+| OTA first-stage common-mode loop margin, from its least damped closed-loop pole (project) | at least 45 deg | 63.0 deg | ss_cold, fast | extracted core | met |
 | CMFB start-up loop margin (project) | at least 45 deg | 49.1 deg | ff_hot, slow | extracted core | met |
 | residue switch on-resistance, 0.3 to 0.9 V (project) | at most 7 kOhm | 2.97 kOhm | ss_cold | schematic | met |
 | gate-oxide margin below VDD + 0.1 V, whole conversion (project) | at least 0 mV | 35.5 mV | ss_cold, -250.75 LSB | extracted core | met |
@@ -189,7 +191,7 @@ in as schematics through the bench's own `.include` lines.
 |---|---|---|
 | ota_ac | OTA, CMFB, bias, amplify-phase caps and switches | loop_gain_db, phase_margin_deg |
 | ota_unity_ac | the same in the hold and the track configuration | phase_margin_deg for each |
-| ota_cm_ac | the OTA's first-stage common-mode loop in the amplify configuration; the loop lies inside the OTA, so the deck carries its own copy of circuits/ota.sp with the load gates brought out as the break, plus the drawn layout's wiring as loads, which must be kept in step with the block by hand | phase_margin_deg after a sign check |
+| ota_cm_ac | the amplify configuration of ota_ac with the MDAC loop closed, both references driven in common mode | phase_margin_deg from the least damped closed-loop pole of four common-mode responses (Python post step) |
 | cmfb_ac | common-mode loop through the SC CMFB | phase_margin_deg after a sign check |
 | cmfb_init_ac | common-mode loop of the CMFB start-up amplifier in the power-up wait | phase_margin_deg after a sign check |
 | cmfb_force | start from outputs forced near 0 V and near VDD, summing nodes on the IP's wait-state switches | cm_error_mv |
@@ -230,7 +232,7 @@ runs in parallel). Each bench's `minutes` is the time-out of one run.
 |---|---|---|---|---|---|
 | ota_ac | 8 | 3 to 6 s | 3 to 7 s | 0.6 | 2 |
 | ota_unity_ac | 8 | 5 to 8 s | 5 to 14 s | 1.0 | 2 |
-| ota_cm_ac | 8 | 1 to 2 s | 2 s | 0.2 | 2 |
+| ota_cm_ac | 8 | 3 to 5 s | 3 to 5 s | 0.5 | 2 |
 | cmfb_ac | 8 | 4 to 9 s | 5 to 8 s | 0.9 | 2 |
 | cmfb_init_ac | 8 | 4 to 5 s | 4 s | 0.5 | 2 |
 | cmfb_force | 8 | 15 to 30 s | 104 to 123 s | 8.7 | 5 |

@@ -28,7 +28,7 @@ The first-stage outputs o1p and o1n hold their common mode with a loop of their 
 
 The diode carries the whole sense current at the current density of the second-stage PMOS. Its voltage (vpref) is therefore the gate voltage the second stage needs, and the CMFB uses it as the reference for its refresh capacitors. The error between vpref and the settled ctl is 2 mV at ss_cold, 3 mV at ss_hot, 11 mV at tt and 24 mV at ff_hot (schematic, fast speed).
 
-benches/ota_cm_ac.sp breaks this loop between the load diode and the load gates in a copy of the OTA that carries the drawn wiring, in the MDAC amplify configuration of ota_ac. The loop is negative at DC with 48 to 58 dB of gain and crosses unity at 3 to 10 MHz with 63.8 degrees of margin or more (ff_hot, fast), against the project's 45 degrees (doc/notes/ota-first-stage-cm-loop.md).
+The loop cannot be broken in the extracted OTA, so benches/ota_cm_ac.sp drives the references' common mode in the MDAC amplify configuration of ota_ac and fits the closed-loop poles of the common-mode responses. The least damped pole has a damping of 0.66 or more, which is 63.0 degrees of phase margin for a two-pole loop (ss_cold, fast, extracted core), against the project's 45 degrees (doc/notes/ota-first-stage-cm-loop.md).
 
 ## Ports
 
