@@ -5,7 +5,7 @@ import os
 import sys
 
 # One BLAS thread, since the pole fit is small. On a loaded machine, threads made it
-# 2.5 minutes instead of one second.
+# minutes instead of a second.
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
