@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from . import linearity, records, spectrum
+from . import linearity, modelparams, records, spectrum
 
 BITS = 10
 SPEEDS = {"fast": 0, "slow": 1}
@@ -61,7 +61,8 @@ def main():
     run([sys.executable, "model/extract.py"], folder, "extract.log")
     params_path = os.path.join(folder, "model_params.txt")
     transistor_names = [f"gain_{capacitor_set}_{speed}" for capacitor_set in SETS for speed in SPEEDS]
-    params = records.read_pairs(params_path, transistor_names + ["noise_input_vrms"])
+    swing_names = [f"swing_{name}_{speed}" for speed in SPEEDS for name in ("v0_high", "v1_high", "v0_low", "v1_low")]
+    params = records.read_pairs(params_path, transistor_names + swing_names + ["noise_input_vrms"])
 
     binary = os.path.join(folder, "converter_model")
     run(["iverilog", "-g2012", "-o", binary] + MODEL_SOURCES, folder, "iverilog.log")
@@ -94,11 +95,30 @@ def main():
         worst_dnl = max(worst_dnl, abs(linearity.largest(dnl)))
         worst_inl = max(worst_inl, abs(linearity.largest(inl)))
 
+        # set B's residues at +-0.5 V, from the held V0 that the transistors gave
+        swing = {name: params[f"swing_{name}_{speed}"] for name in ("v0_high", "v1_high", "v0_low", "v1_low")}
+        inputs_path = os.path.join(folder, f"swing_inputs_{speed}.txt")
+        with open(inputs_path, "w") as handle:
+            handle.write(f"{swing['v0_high']:.9f} 1\n{swing['v0_low']:.9f} -1\n")
+        swing_path = os.path.join(folder, f"swing_{speed}.txt")
+        run(["vvp", "-n"] + common + ["+mode=residue", f"+inputs={inputs_path}", f"+out={swing_path}"],
+            folder, f"swing_{speed}.log")
+        model_swing = records.read_column(swing_path)
+        if len(model_swing) != 2:
+            raise records.RecordError(f"{swing_path}: {len(model_swing)} residues, 2 expected")
+        figures[f"swing_{speed}"] = (model_swing, (swing["v1_high"], swing["v1_low"]))
+
     transistors = {name: params[name] for name in transistor_names}
     for name in transistor_names:
         print(f"model_{name} = {gains[name]:.6f}")
         print(f"transistor_{name} = {transistors[name]:.6f}")
-    print(f"gain_agreement_pct = {gain_agreement_pct(gains, transistors):.4f}")
+    agreement = gain_agreement_pct(gains, transistors)
+    for speed in SPEEDS:
+        model_swing, transistor_swing = figures[f"swing_{speed}"]
+        print(f"model_swing_{speed}_v = {model_swing[0] - model_swing[1]:.6f}")
+        print(f"transistor_swing_{speed}_v = {transistor_swing[0] - transistor_swing[1]:.6f}")
+        agreement = max(agreement, modelparams.swing_agreement_pct(model_swing, transistor_swing))
+    print(f"gain_agreement_pct = {agreement:.4f}")
     for name in ("sndr_fast_db", "sndr_slow_db", "sfdr_fast_db", "sfdr_slow_db"):
         print(f"{name} = {figures[name]:.2f}")
     print(f"dnl_lsb = {worst_dnl:.3f}")

@@ -4,6 +4,8 @@ import math
 import os
 import re
 
+import numpy as np
+
 from .records import RecordError
 from .settling import interstage_gain, value_at
 
@@ -372,12 +374,76 @@ def input_noise(sample, residue, decisions=10):
     return math.sqrt(sample ** 2 + weight * residue ** 2)
 
 
+# Large-signal figures
+
+def static_transfer(v_in, v_out, swing=0.6):
+    """OTA gain and large-signal error from a DC sweep of its differential input.
+
+    The input is fitted as a fifth-order polynomial of the output over
+    |v_out| <= swing. Returns the small-signal gain 1/e1 and the odd terms e3 and e5
+    (V per V^3 and per V^5), the input error beyond the linear one that an output
+    v needs, e3 v^3 + e5 v^5.
+    """
+    pairs = [(x, y) for x, y in zip(v_in, v_out) if abs(y) <= swing]
+    if len(pairs) < 12:
+        raise RecordError(f"only {len(pairs)} sweep points inside +-{swing} V of output")
+    outputs = [y for _, y in pairs]
+    if min(outputs) > -0.9 * swing or max(outputs) < 0.9 * swing:
+        raise RecordError(f"the sweep does not reach +-{0.9 * swing:.2f} V of output")
+    order = sorted(pairs, key=lambda pair: pair[1])
+    if any(b[0] <= a[0] for a, b in zip(order, order[1:])):
+        raise RecordError("the output does not rise with the input")
+    coefficients = _polyfit([y for _, y in pairs], [x for x, _ in pairs], 5)
+    if not coefficients[1] > 0:
+        raise RecordError("the fitted gain is not positive")
+    return {"gain": 1.0 / coefficients[1], "cubic": coefficients[3], "quintic": coefficients[5]}
+
+
+def _polyfit(x, y, degree):
+    """Least-squares polynomial, coefficients from the constant up."""
+    scale = max(abs(value) for value in x)
+    matrix = np.vander(np.asarray(x) / scale, degree + 1, increasing=True)
+    solution = np.linalg.lstsq(matrix, np.asarray(y), rcond=None)[0]
+    return [value / scale ** power for power, value in enumerate(solution)]
+
+
+def ota_error(v, cubic, quintic):
+    """Input error beyond the linear one for a differential output v."""
+    return cubic * v ** 3 + quintic * v ** 5
+
+
+def hold_gain(points, cubic, quintic, beta):
+    """Linear hold gain from (input, held V0) pairs: the slope of V0 with the OTA's
+    large-signal error added back, e(V0)/beta for a flip-around of feedback factor
+    beta, over every pair."""
+    if len({vin for vin, _ in points}) < 3:
+        raise RecordError("the hold gain needs at least three inputs")
+    corrected = [(vin, v0 + ota_error(v0, cubic, quintic) / beta) for vin, v0 in points]
+    mean_in = sum(vin for vin, _ in corrected) / len(corrected)
+    mean_out = sum(v0 for _, v0 in corrected) / len(corrected)
+    num = sum((vin - mean_in) * (v0 - mean_out) for vin, v0 in corrected)
+    den = sum((vin - mean_in) ** 2 for vin, _ in corrected)
+    return num / den
+
+
+def swing_agreement_pct(model, transistors):
+    """Difference of the residue span between the +0.5 V and -0.5 V points, model
+    against transistors, in percent of the transistors' span."""
+    span = transistors[0] - transistors[1]
+    if not abs(span) > 0.5:
+        raise RecordError(f"the transistors' residues span only {span:.3f} V")
+    return 100.0 * abs((model[0] - model[1]) / span - 1.0)
+
+
 # Output
 
 NAMES = ["cs_a_ff", "cf_a_ff", "cs_b_ff", "cf_b_ff", "cp_ff", "ota_gain_fast_db", "ota_gain_slow_db",
          "gain_a_fast", "gain_b_fast", "gain_a_slow", "gain_b_slow", "hold_gain_fast", "hold_gain_slow",
          "settle_fast", "settle_slow", "vref_v", "vos_mv", "vth_hi_mv", "vth_lo_mv",
-         "noise_sample_vrms", "noise_residue_vrms", "noise_input_vrms"]
+         "noise_sample_vrms", "noise_residue_vrms", "noise_input_vrms",
+         "ota_cubic_fast", "ota_quintic_fast", "ota_cubic_slow", "ota_quintic_slow",
+         "swing_v0_high_fast", "swing_v1_high_fast", "swing_v0_low_fast", "swing_v1_low_fast",
+         "swing_v0_high_slow", "swing_v1_high_slow", "swing_v0_low_slow", "swing_v1_low_slow"]
 
 
 def format_params(values):

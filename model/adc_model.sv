@@ -30,10 +30,14 @@ package adc_model;
   real vth_lo_mv        = -150.0;
   real noise_sample_vrms  = 0.0;
   real noise_residue_vrms = 0.0;
+  real ota_cubic_fast   = 0.0;
+  real ota_quintic_fast = 0.0;
+  real ota_cubic_slow   = 0.0;
+  real ota_quintic_slow = 0.0;
 
   int  seed = 1;
 
-  localparam int PARAMETERS = 17;
+  localparam int PARAMETERS = 21;
 
   // Returns the parameter's index, or -1 for a figure that the model does not
   // use. Icarus mishandles a case on strings, hence the chain.
@@ -55,6 +59,10 @@ package adc_model;
     else if (name == "hold_gain_slow")     begin hold_gain_slow = value;     return 14; end
     else if (name == "cs_b_ff")            begin cs_b_ff = value;            return 15; end
     else if (name == "cf_b_ff")            begin cf_b_ff = value;            return 16; end
+    else if (name == "ota_cubic_fast")     begin ota_cubic_fast = value;     return 17; end
+    else if (name == "ota_quintic_fast")   begin ota_quintic_fast = value;   return 18; end
+    else if (name == "ota_cubic_slow")     begin ota_cubic_slow = value;     return 19; end
+    else if (name == "ota_quintic_slow")   begin ota_quintic_slow = value;   return 20; end
     return -1;
   endfunction
 
@@ -91,6 +99,14 @@ package adc_model;
     return 10.0 ** ((slow ? ota_gain_slow_db : ota_gain_fast_db) / 20.0);
   endfunction
 
+  // OTA input error beyond the linear one for a differential output v, from the
+  // static transfer. Divided by the feedback factor it is the output's loss at
+  // large swing.
+  function automatic real ota_error(input real v, input bit slow);
+    return slow ? ota_cubic_slow * v ** 3 + ota_quintic_slow * v ** 5
+                : ota_cubic_fast * v ** 3 + ota_quintic_fast * v ** 5;
+  endfunction
+
   // Amplify: Cs and Cf charged to v, Cs flips to the DAC, Cf closes the loop.
   // The feedback factor counts the summing-node parasitic, and finite gain
   // scales both the signal and the DAC term.
@@ -119,15 +135,28 @@ package adc_model;
   endfunction
 
   // Hold: set A's capacitors both flip around, so the feedback factor is near
-  // 1 and the offset appears once. Its gain is the transistors' own, because
-  // the sampling network loses a little of the input that no term here holds.
-  // V0 carries the OTA noise and set B's sampled noise like any residue.
-  function automatic real hold(input real vin, input bit slow);
-    real beta;
+  // 1 and the offset appears once. The linear gain is the transistors' own,
+  // because the sampling network loses a little of the input that no term here
+  // holds. V0 carries the OTA noise and set B's sampled noise like any residue.
+  function automatic real beta_hold();
+    return (cs_a_ff + cf_a_ff) / (cs_a_ff + cf_a_ff + cp_ff);
+  endfunction
 
-    beta = (cs_a_ff + cf_a_ff) / (cs_a_ff + cf_a_ff + cp_ff);
-    return (slow ? hold_gain_slow : hold_gain_fast) * (vin + noise_sample_vrms * gaussian())
-           + noise_residue_vrms * gaussian() + vos_mv * 1.0e-3 / beta;
+  function automatic real hold(input real vin, input bit slow);
+    real v_linear;
+
+    v_linear = (slow ? hold_gain_slow : hold_gain_fast) * (vin + noise_sample_vrms * gaussian())
+               + noise_residue_vrms * gaussian() + vos_mv * 1.0e-3 / beta_hold();
+    return v_linear - ota_error(v_linear, slow) / beta_hold();
+  endfunction
+
+  // settled residue without noise
+  function automatic real settled_residue(input real v, input int d, input bit slow, input bit set_b);
+    real v_linear;
+
+    v_linear = interstage_gain(slow, set_b) * v - d * dac_gain(slow, set_b) * vref_v
+               + vos_mv * 1.0e-3 / beta_amplify(set_b);
+    return v_linear - ota_error(v_linear, slow) / beta_amplify(set_b);
   endfunction
 
   // One residue. The settled value is v_final, and the amplify phase ends with
@@ -135,9 +164,7 @@ package adc_model;
   function automatic real residue(input real v, input int d, input bit slow, input bit set_b);
     real v_final, settle;
 
-    v_final = interstage_gain(slow, set_b) * v - d * dac_gain(slow, set_b) * vref_v
-              + vos_mv * 1.0e-3 / beta_amplify(set_b)
-              + noise_residue_vrms * gaussian();
+    v_final = settled_residue(v, d, slow, set_b) + noise_residue_vrms * gaussian();
     settle  = slow ? settle_slow : settle_fast;
     return v_final + settle * (v_final - v);
   endfunction

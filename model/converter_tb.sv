@@ -1,5 +1,5 @@
 // Conversion-level records of the model: a coherent sine, a slow ramp or a
-// list of DC inputs, one code a line.
+// list of DC inputs, one code a line, or set B's residues for listed inputs.
 `timescale 1ns/1ps
 
 module converter_tb;
@@ -8,7 +8,7 @@ module converter_tb;
   localparam real FULL_SCALE = 1.2;
 
   string params, mode, out_path, dc_list;
-  int    slow_pin, samples, cycles, fd, dc_fd;
+  int    slow_pin, samples, cycles, fd, dc_fd, decision;
   real   amplitude_dbfs, amplitude, vin, vin_lsb, lsb, ramp_over;
 
   initial begin
@@ -20,7 +20,7 @@ module converter_tb;
       noise_residue_vrms = 0.0;
     end
     if (!$value$plusargs("slow=%d", slow_pin))  $fatal(1, "slow=0|1 is required");
-    if (!$value$plusargs("mode=%s", mode))      $fatal(1, "mode=sine|ramp|dc is required");
+    if (!$value$plusargs("mode=%s", mode))      $fatal(1, "mode=sine|ramp|dc|residue is required");
     if (!$value$plusargs("out=%s", out_path))   $fatal(1, "out=FILE is required");
     if (!$value$plusargs("seed=%d", seed))      seed = 1;
 
@@ -56,6 +56,17 @@ module converter_tb;
       if (dc_fd == 0) $fatal(1, "cannot open %s", dc_list);
       while ($fscanf(dc_fd, " %f ", vin_lsb) == 1)
         $fdisplay(fd, "%0.2f %0d", vin_lsb, convert(vin_lsb * lsb, slow_pin[0]));
+      if (!$feof(dc_fd)) $fatal(1, "unreadable input in %s", dc_list);
+      $fclose(dc_fd);
+    end
+
+    // set B's settled residues without noise, for held inputs and decisions, one a line
+    else if (mode == "residue") begin
+      if (!$value$plusargs("inputs=%s", dc_list)) $fatal(1, "inputs=FILE is required");
+      dc_fd = $fopen(dc_list, "r");
+      if (dc_fd == 0) $fatal(1, "cannot open %s", dc_list);
+      while ($fscanf(dc_fd, " %f %d ", vin, decision) == 2)
+        $fdisplay(fd, "%.9f", settled_residue(vin, decision, slow_pin[0], 1'b1));
       if (!$feof(dc_fd)) $fatal(1, "unreadable input in %s", dc_list);
       $fclose(dc_fd);
     end

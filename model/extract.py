@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from adcmeasure import modelparams as mp  # noqa: E402
-from adcmeasure.records import RecordError, read_pairs  # noqa: E402
+from adcmeasure.records import RecordError, read_pairs, read_table  # noqa: E402
 
 DECKS = os.path.join(ROOT, "benches", "model")
 EDGE = 1e-9
@@ -27,8 +27,16 @@ NOISE_TEMP = 85.0
 # and the one that set A amplifies V1 with (None for no amplify of set A). Set A's
 # slope needs its two V1 in one decision's range, so a and b sit at 0.23 and 0.37 V.
 # Then V1 is -0.14 and +0.14 V and set A's d = 0 gives V2 of -0.28 and +0.28 V,
-# well inside the output swing.
-POINTS = [("a", 0.23, 1, 0), ("b", 0.37, 1, 0), ("c", -0.23, -1, None)]
+# well inside the output swing. The hold gain comes from high, low and zero, each
+# after a copy of point c, so that every one of them starts from the same state.
+# high and low also leave residues of +0.5 and -0.5 V.
+POINTS = [("a", 0.23, 1, 0), ("b", 0.37, 1, 0), ("c", -0.23, -1, None),
+          ("high", 0.55, 1, None), ("c2", -0.23, -1, None), ("low", -0.55, -1, None),
+          ("c3", -0.23, -1, None), ("zero", 0.0, 0, None)]
+HOLD_POINTS = ("high", "low", "zero")
+
+# output swing over which the OTA's static transfer is fitted
+SWING = 0.6
 
 
 def environment():
@@ -174,8 +182,26 @@ def amplify_ac(runner, caps, slow):
     # must stay in the linear range for that to hold.
     if abs(r["out_difference"]) > 0.2:
         raise RecordError(f"{name}: output difference of {r['out_difference']:.3f} V at the operating point")
-    return {"gain_db": 20 * math.log10(abs(gain)), "cp": cp,
+    return {"gain_db": 20 * math.log10(abs(gain)), "gain": abs(gain), "cp": cp,
             "vos": mp.input_offset(r["out_difference"], abs(gain))}
+
+
+def static_transfer(runner, caps, slow, small_signal):
+    """OTA input against output in set A's held amplify phase, over the output swing
+    and a little beyond, centred on the offset that the AC run found."""
+    name = f"dc_{'slow' if slow else 'fast'}"
+    half = 1.5 * SWING / small_signal["gain"]
+    centre = -small_signal["vos"]
+    sweep = {"sweep_low": f"{centre - half:.6e}", "sweep_high": f"{centre + half:.6e}",
+             "sweep_step": f"{half / 100:.6e}"}
+    folder = runner.run(name, [f".include {DECKS}/held.sp", f".include {DECKS}/held_dc.sp"],
+                        held_params(AMPLIFY, slow, caps), sweep)
+    rows = read_table(os.path.join(folder, "dc.txt"), 3)
+    found = mp.static_transfer([row[1] for row in rows], [row[2] for row in rows], SWING)
+    # The sweep's slope at zero and the AC run's gain at 10 Hz are one figure.
+    if abs(found["gain"] / small_signal["gain"] - 1) > 0.05:
+        raise RecordError(f"{name}: static gain {found['gain']:.1f} against {small_signal['gain']:.1f} at 10 Hz")
+    return found
 
 
 def held_noise(runner, caps, levels, slow, held_set, name):
@@ -207,7 +233,8 @@ def resistor_noise_check(runner):
 class Schedule:
     """Phase intervals of the sequencer for the power-up wait and a list of points,
     each a track, the hold slot, set B's amplify slot and, where the point names a
-    decision for it, set A's amplify slot, every amplify stretched by `stretch`."""
+    decision for it, set A's amplify slot. The amplifies of such a point, whose
+    residues set the gains, are stretched by `stretch`, and the others are not."""
 
     def __init__(self, wait_hc, hc, stretch, points):
         self.intervals = {}
@@ -233,7 +260,8 @@ class Schedule:
             unit, length = (wait_hc, 90) if index == 0 else (hc, 10)
             s0 = start + length * unit
             s1 = s0 + 11 * hc
-            s2 = s1 + 11 * hc + stretch
+            extra = stretch if d_a is not None else 0.0
+            s2 = s1 + 11 * hc + extra
             self.add("a_ref", start - 2 * wait_hc if index == 0 else start, s0 - 2 * unit)
             self.add("a_in", start + unit, s0 - unit)
             self.add("b_sum", start - 4 * wait_hc if index == 0 else start, s0)
@@ -249,23 +277,23 @@ class Schedule:
             self.add("b_sum", s1 + hc, s2)
             for phase in self.dac("b", d):
                 self.add(phase, s1 + hc, s2)
-            self.add("a_ref", s1 + hc, s1 + 9 * hc + stretch)
-            self.add("strobe_even", s1 + 10 * hc + stretch, s2 + hc)
-            self.times[name] = (d, s0 + 9 * hc, s1 + 9 * hc, s1 + 9 * hc + stretch)
-            self.stop = s1 + 10 * hc + stretch
+            self.add("a_ref", s1 + hc, s1 + 9 * hc + extra)
+            self.add("strobe_even", s1 + 10 * hc + extra, s2 + hc)
+            self.times[name] = (d, s0 + 9 * hc, s1 + 9 * hc, s1 + 9 * hc + extra)
+            self.stop = s1 + 10 * hc + extra
             end = s2
 
             # set A amplifies V1, set B samples V2
             if d_a is not None:
-                end = s2 + 11 * hc + stretch
+                end = s2 + 11 * hc + extra
                 self.add("a_sum", s2 + hc, end)
                 for phase in self.dac("a", d_a):
                     self.add(phase, s2 + hc, end)
-                self.add("b_ref", s2 + hc, s2 + 9 * hc + stretch)
+                self.add("b_ref", s2 + hc, s2 + 9 * hc + extra)
                 self.add("b_res_s", s2 + 3 * hc, end)
-                self.add("strobe_odd", s2 + 10 * hc + stretch, end + hc)
-                self.amplify_a[name] = (d_a, s2 + 9 * hc, s2 + 9 * hc + stretch)
-                self.stop = s2 + 10 * hc + stretch
+                self.add("strobe_odd", s2 + 10 * hc + extra, end + hc)
+                self.amplify_a[name] = (d_a, s2 + 9 * hc, s2 + 9 * hc + extra)
+                self.stop = s2 + 10 * hc + extra
 
             # set A's Cf on the output until the next track
             self.add("a_res_f", s0, end)
@@ -322,18 +350,18 @@ SEQUENCER_PHASES = ["a_in", "a_res_s", "a_res_f", "a_sum", "a_ref", "a_d1p", "a_
                     "strobe_even", "cm_p1", "cm_p2", "cm_init", "bias_slow"]
 
 
-def mdac(runner, caps, slow):
+def mdac(runner, caps, slow, transfer, cp):
     ramp = 50e-9
     if slow:
         # The power-up wait and the first track run on the fast grid with the slow
         # bias, which saves a third of the run. Both only bring the bias, the CMFB
         # and the boost capacitors up, and the points that follow are whole slow
         # slots. At tt the whole slow wait moved set B's slow gain by 4e-6 of itself.
-        schedule = Schedule(20e-9, 160e-9, 3360e-9, POINTS[:2])
+        schedule = Schedule(20e-9, 160e-9, 960e-9, POINTS)
         schedule.add("bias_slow", 0, schedule.stop + 160e-9)
         params = {"t_step": "4n", "t_max": "4n"}
     else:
-        schedule = Schedule(20e-9, 20e-9, 840e-9, POINTS)
+        schedule = Schedule(20e-9, 20e-9, 240e-9, POINTS)
         params = {"t_step": "1n", "t_max": "1n"}
     params["t_stop"] = f"{schedule.stop:.6g}"
 
@@ -359,9 +387,13 @@ def mdac(runner, caps, slow):
             handle.write(f"{point} d_a={d} v2_short={short:.9f} v2_long={long_:.9f}\n")
     figures = mp.mdac_figures(points, caps["cs_b"], caps["cf_b"], amplify_a)
 
-    # hold gain from the held V0 of the two d = +1 points
+    # linear hold gain, set A flipped around with the summing node's parasitic
     inputs = {point: vin for point, vin, _, _ in POINTS}
-    figures["hold_gain"] = (points["b"][1] - points["a"][1]) / (inputs["b"] - inputs["a"])
+    beta_hold = (caps["cs_a"] + caps["cf_a"]) / (caps["cs_a"] + caps["cf_a"] + cp)
+    figures["hold_gain"] = mp.hold_gain([(inputs[point], points[point][1]) for point in HOLD_POINTS],
+                                        transfer["cubic"], transfer["quintic"], beta_hold)
+    figures["swing"] = {"v0_high": points["high"][1], "v1_high": points["high"][3],
+                        "v0_low": points["low"][1], "v1_low": points["low"][3]}
     return figures
 
 
@@ -401,8 +433,16 @@ def main():
                                             held_noise(runner, caps, AMPLIFY, 1, "b", "noise_amplify_slow"))
     values["noise_input_vrms"] = mp.input_noise(values["noise_sample_vrms"], values["noise_residue_vrms"])
 
+    transfers = {}
+    for pin, speed, small_signal in ((0, "fast", fast), (1, "slow", slow)):
+        transfers[speed] = static_transfer(runner, caps, pin, small_signal)
+        values[f"ota_cubic_{speed}"] = transfers[speed]["cubic"]
+        values[f"ota_quintic_{speed}"] = transfers[speed]["quintic"]
+
     for slow, speed in ((0, "fast"), (1, "slow")):
-        figures = mdac(runner, caps, slow)
+        figures = mdac(runner, caps, slow, transfers[speed], fast["cp"])
+        for name, value in figures["swing"].items():
+            values[f"swing_{name}_{speed}"] = value
         values[f"gain_a_{speed}"] = figures["gain_a"]
         values[f"gain_b_{speed}"] = figures["gain_b"]
         values[f"hold_gain_{speed}"] = figures["hold_gain"]

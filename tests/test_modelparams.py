@@ -279,3 +279,47 @@ def test_schedule_amplify_of_set_a():
     assert not overlaps(intervals["a_res_f"], intervals["a_in"], after)
     with pytest.raises(ValueError):
         schedule.add("a_sum", 1e-6, 1e-6)
+
+
+# large-signal figures
+
+def sweep(gain, cubic, quintic, offset=1e-4, points=301):
+    v_out = [-0.9 + 1.8 * k / (points - 1) for k in range(points)]
+    v_in = [offset + v / gain + cubic * v ** 3 + quintic * v ** 5 for v in v_out]
+    return v_in, v_out
+
+
+def test_static_transfer_known_answer():
+    found = mp.static_transfer(*sweep(5000.0, 1e-5, 2e-6))
+    assert found["gain"] == pytest.approx(5000.0, rel=1e-6)
+    assert found["cubic"] == pytest.approx(1e-5, rel=1e-4)
+    assert found["quintic"] == pytest.approx(2e-6, rel=1e-3)
+
+
+def test_static_transfer_short_or_falling_sweep_fails():
+    v_in, v_out = sweep(5000.0, 1e-5, 0.0)
+    with pytest.raises(RecordError):
+        mp.static_transfer(v_in[100:200], v_out[100:200])
+    with pytest.raises(RecordError):
+        mp.static_transfer([-x for x in v_in], v_out)
+
+
+def test_hold_gain_adds_back_the_large_signal_error():
+    beta = 0.9
+    points = []
+    for vin in (-0.55, 0.0, 0.55):
+        v0 = 0.998 * vin + 1e-4
+        v0 -= mp.ota_error(v0, 1e-3, 1e-3) / beta
+        points.append((vin, v0))
+    assert mp.hold_gain(points, 1e-3, 1e-3, beta) == pytest.approx(0.998, abs=2e-6)
+    assert mp.hold_gain(points, 0.0, 0.0, beta) < 0.9976
+    with pytest.raises(RecordError):
+        mp.hold_gain(points[:2], 0.0, 0.0, beta)
+
+
+def test_swing_agreement():
+    assert mp.swing_agreement_pct((0.5005, -0.4995), (0.5, -0.5)) == pytest.approx(0.0, abs=1e-9)
+    assert mp.swing_agreement_pct((0.501, -0.501), (0.5, -0.5)) == pytest.approx(0.2)
+    assert mp.swing_agreement_pct((-0.5, 0.5), (0.5, -0.5)) == pytest.approx(200.0)
+    with pytest.raises(RecordError):
+        mp.swing_agreement_pct((0.1, -0.1), (0.1, -0.1))

@@ -8,6 +8,7 @@ module sequencer_model_tb;
   import adc_model::settle_fast, adc_model::settle_slow, adc_model::vref_v, adc_model::vos_mv;
   import adc_model::vth_hi_mv, adc_model::vth_lo_mv;
   import adc_model::noise_sample_vrms, adc_model::noise_residue_vrms;
+  import adc_model::ota_cubic_fast, adc_model::ota_quintic_fast, adc_model::ota_cubic_slow, adc_model::ota_quintic_slow;
   import adc_model::load;
 
   localparam real     LSB           = 1.2 / 1024.0;
@@ -341,6 +342,8 @@ module sequencer_model_tb;
     $display("model: settle_fast %g, settle_slow %g, vref_v %g, vos_mv %g, vth_hi_mv %g, vth_lo_mv %g",
              settle_fast, settle_slow, vref_v, vos_mv, vth_hi_mv, vth_lo_mv);
     $display("model: noise_sample_vrms %g, noise_residue_vrms %g", noise_sample_vrms, noise_residue_vrms);
+    $display("model: ota_cubic_fast %g, ota_quintic_fast %g, ota_cubic_slow %g, ota_quintic_slow %g",
+             ota_cubic_fast, ota_quintic_fast, ota_cubic_slow, ota_quintic_slow);
   endtask
 
   // Sequence

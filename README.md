@@ -39,7 +39,9 @@ model with this corner's parameters from transistor runs on the extracted core
 whole CI run of commit 8f01bdd, which tidied how the model bench reads its files, gave
 every figure the same in 64.2 minutes, and the commits after it change only this README. The first-stage common-mode loop row is newer than both runs. Its bench now holds the
 extracted OTA and judges the closed-loop poles, and its figure comes from `signoff sim`
-runs of that bench at the four corners (doc/notes/ota-first-stage-cm-loop.md).
+runs of that bench at the four corners (doc/notes/ota-first-stage-cm-loop.md). The model rows
+and the model bench's run times come from `signoff sim` runs of the model bench at the four
+corners after its hold gain and large-signal term changed (doc/model.md).
 doc/datasheet.md gives the figures as a chip integrator reads them, with min, typical and max over the corners.
 
 | Row | Limit | Worst | Where | Source | Status |
@@ -65,10 +67,10 @@ doc/datasheet.md gives the figures as a chip integrator reads them, with min, ty
 | output common mode at the end of the wait | at most 20 mV | 1.79 mV | ff_hot | extracted core | met |
 | boost capacitor voltage at the end of the wait | at most 5 % | 0.0094 % | ss_cold | extracted core | met |
 | model SNDR at 250 kS/s, noise estimated at 85 C | at least 50 dB | 55.68 dB | ff_hot | model | met |
-| model SNDR at 31.25 kS/s, noise estimated at 85 C | at least 50 dB | 55.67 dB | ff_hot | model | met |
-| model SNDR at both speeds (stretch) | at least 56 dB | 55.67 dB | ff_hot, slow | model | missed, listed |
-| model DNL, largest magnitude (stretch) | at most 0.8 LSB | 0.373 LSB | tt | model | met |
-| interstage gain, model against extracted transistors | at most 0.1 % | 0.0374 % | ff_hot | model | met |
+| model SNDR at 31.25 kS/s, noise estimated at 85 C | at least 50 dB | 55.58 dB | ff_hot | model | met |
+| model SNDR at both speeds (stretch) | at least 56 dB | 55.58 dB | ff_hot, slow | model | missed, listed |
+| model DNL, largest magnitude (stretch) | at most 0.8 LSB | 0.381 LSB | ff_hot | model | met |
+| interstage gain and residue span at +-0.5 V, model against extracted transistors | at most 0.1 % | 0.0346 % | ff_hot | model | met |
 | sequencer testbench against the model, failed checks | 0 | 0 | | RTL | met |
 | outputs unknown after reset | 0 | 0 | | RTL | met |
 | violations after detailed routing | 0 | 0 | | flow | met |
@@ -105,10 +107,12 @@ error at ff_hot (-4 LSB at 499.25 LSB against 4), the CMFB start-up loop
 first conversion (16.2 mV against 20) and the in-core comparator threshold (18.6 mV
 at ff_hot against 25). The slow-speed code error at ff_hot is the same code with the
 step bounded at 0.5 ns as at 2 ns (below), so it is not a solver effect. The model's
-MDAC runs at ff_hot show it before the first amplify: set A's hold gain is 0.9931 at the
-slow speed against 1.0004 at the fast one, a 0.7 % loss that is 3.5 LSB at the top of
-the range. We expect leakage from the floating summing plates over the eight times
-longer track and hold at 85 C, but that has not been checked by a run.
+MDAC runs at ff_hot show it before the first amplify. With every held input after the
+same preceding slot, the +0.55 V input is held 4.2 mV low at the slow speed and the
+-0.55 V input only 0.3 mV high, so the loss falls on the top of the range. The next held
+input also moves by 4.3 mV between a preceding residue of +0.5 V and one of -0.5 V. We
+expect leakage over the eight times longer track and hold at 85 C that depends on the
+plates' levels, but no run has found its path (doc/notes/model-hold-gain-history.md).
 
 ### Drawn blocks
 
@@ -203,7 +207,7 @@ in as schematics through the bench's own `.include` lines.
 | startup | whole converter from a supply ramp | ota_current_error_pct, cm_error_mv, boot_error_pct |
 | converter | whole converter with the sequencer in d_cosim, to the code of the second conversion | code_error_lsb, power_uw, oxide_margin_mv, cm_error_mv, wait_difference_mv |
 | converter_mux | the same with a multiplexer step after track falls | code_error_lsb |
-| model (command) | this corner's transistor runs for the model's parameters (doc/model_parameters.md), then the model in Icarus: a sine at each speed and a ramp | sndr_fast_db, sndr_slow_db, dnl_lsb, gain_agreement_pct |
+| model (command) | this corner's transistor runs for the model's parameters (doc/model_parameters.md), then the model in Icarus: a sine at each speed, a ramp, and set B's residues at +-0.5 V for the transistors' held inputs | sndr_fast_db, sndr_slow_db, dnl_lsb, gain_agreement_pct |
 | sequencer (command, no corners) | rtl/sequencer.sv driving the model's phase-driven stage in Icarus, ideal and with typed-in parameters, at both speeds, with speed changes and resets | failures, reset_unknowns |
 | flow (command, no corners) | rtl/sequencer.sv through the kit's stock OpenROAD flow, timed at the slow and fast corners | route_violations, setup_slack_ns, hold_slack_ns, area_um2, power_uw |
 
@@ -244,7 +248,7 @@ runs in parallel). Each bench's `minutes` is the time-out of one run.
 | startup | 4 | 237 to 257 s |  | 16.3 | 10 |
 | converter | 45 | 362 to 452 s | 388 to 415 s | 300.6 | 20 |
 | converter_mux | 2 | 396 to 405 s |  | 13.3 | 20 |
-| model | 4 | 219 to 235 s, both speeds |  | 15.2 | 10 |
+| model | 4 | 287 to 323 s, both speeds (signoff sim, below) |  | 20.3 | 10 |
 | sequencer | 1 | 20 s, both speeds |  | 0.3 | 2 |
 | flow | 1 | 252 s on two threads |  | 8.4 | 12 |
 

@@ -105,13 +105,13 @@ clone) unless the Run column names another.
 | Parameter | Condition | Min | Typ | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
 | resolution | | | 10 | | | bit | design | |
-| SNDR | 250 kS/s, 124.5 kHz, -0.5 dBFS | 55.68 | 56.83 | 56.94 | at least 50 | dB | model, noise estimated at 85 C | CI |
-| SNDR | 31.25 kS/s, 15.6 kHz, -0.5 dBFS | 55.67 | 56.82 | 57.04 | at least 50 | dB | model, noise estimated at 85 C | CI |
-| SFDR | 250 kS/s, 124.5 kHz, -0.5 dBFS | 77.42 | 81.12 | 81.12 | | dB | model | CI |
-| SFDR | 31.25 kS/s, 15.6 kHz, -0.5 dBFS | 78.31 | 80.36 | 81.40 | | dB | model | CI |
+| SNDR | 250 kS/s, 124.5 kHz, -0.5 dBFS | 55.68 | 56.87 | 57.02 | at least 50 | dB | model, noise estimated at 85 C | signoff sim |
+| SNDR | 31.25 kS/s, 15.6 kHz, -0.5 dBFS | 55.58 | 56.83 | 57.09 | at least 50 | dB | model, noise estimated at 85 C | signoff sim |
+| SFDR | 250 kS/s, 124.5 kHz, -0.5 dBFS | 79.13 | 80.00 | 80.14 | | dB | model | signoff sim |
+| SFDR | 31.25 kS/s, 15.6 kHz, -0.5 dBFS | 78.92 | 80.09 | 80.70 | | dB | model | signoff sim |
 | sampler SFDR | 121 kHz full-scale sine, 64 samples, ss at 1.08 V | 77.3 | | 80.5 | at least 62 | dB | schematic | CI |
-| DNL, largest magnitude | every code, both speeds | 0.26 | 0.37 | 0.37 | at most 0.8 (stretch) | LSB | model | CI |
-| INL, largest magnitude | end-point, both speeds | 0.27 | 0.28 | 0.32 | | LSB | model | CI |
+| DNL, largest magnitude | every code, both speeds | 0.275 | 0.276 | 0.381 | at most 0.8 (stretch) | LSB | model | signoff sim |
+| INL, largest magnitude | end-point, both speeds | 0.248 | 0.261 | 0.319 | | LSB | model | signoff sim |
 | missing codes | | | none | | | | model | CI |
 | code error | seven DC inputs from -499.75 to 499.25 LSB, 250 kS/s | -1 | | +1 | within 4 | LSB | extracted core | CI |
 | code error | -499.75 and 499.25 LSB, 31.25 kS/s | -4 | | +1 | within 4 | LSB | extracted core | CI |
@@ -145,9 +145,9 @@ clone) unless the Run column names another.
 
 The code error is code - 512 - Vin/LSB + 0.25, so an ideal converter reads 0. The
 slow-speed row reaches -4 LSB at ff_hot and 499.25 LSB. The model's parameters show
-why: at ff_hot the hold gain of set A is 0.9931 at the slow speed against 1.0004 at the
-fast one, a 0.7 % loss that we expect from leakage over the eight times longer track and
-hold at 85 C. The mismatch offset comes from the OTA's input stage (doc/mismatch.md),
+why: at ff_hot and the slow speed set A holds +0.55 V 4.2 mV low and -0.55 V only 0.3 mV
+high, a loss at the top of the range that we expect from leakage over the eight times
+longer track and hold at 85 C. The mismatch offset comes from the OTA's input stage (doc/mismatch.md),
 and the converter has no auto-zero. The 3.125 MHz sequencer power is the 25 MHz figure
 times the clock ratio, because almost all of it is clocked, and was not run in the flow.
 The whole macro is not drawn yet, so its area is not known. The bootstraps, switches,
@@ -159,7 +159,7 @@ edges from the release of rst_n (between two edges) to valid. It is not kept.
 
 ## Plots
 
-The model's spectrum at both speeds and its DNL and INL at tt come from the CI run's
+The model rows marked signoff sim come from `signoff sim signoff/sensorcyclicadc.toml model --corner CORNER` at the four corners after the hold-gain change (doc/model.md). The model's spectrum at both speeds and its DNL and INL at tt come from the CI run's
 model bench at tt,
 made by `PYTHONPATH=. python3 doc/plots/plot_model.py RUN_FOLDER doc/plots/model_tt TITLE`
 (it needs matplotlib). The sampler's spectrum is from the CI run of commit f1839c1 at ss_cold, whose held

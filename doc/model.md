@@ -20,18 +20,27 @@ the speed in use, the feedback factor and the static gains are
 
 and one amplify takes the residue V(i) with decision d to
 
-    Vf     = G V(i) - d Gd Vref + Vos / beta + n_residue
+    Vl     = G V(i) - d Gd Vref + Vos / beta
+    Vf     = Vl - e(Vl) / beta + n_residue
     V(i+1) = Vf + s (Vf - V(i))
+
+e(V) = c3 V^3 + c5 V^5 is the OTA's large-signal error at the speed in use, the input that
+an output difference V needs beyond V / A, from a DC sweep of the OTA in the held amplify
+phase. Over the feedback factor it is the loss of the residue at large swing. It is 1.2 uV
+at 0.5 V at tt and the fast speed (extracted core), a residue loss of 3 uV.
 
 where s is the signed share of the step that the transistors leave unsettled at the end
 of the amplify phase of that speed (160 ns at 25 MHz, 1280 ns at 3.125 MHz). The hold
 is a flip-around of both of set A's capacitors,
 
-    V0 = Gh (Vin + n_sample) + n_residue + Vos (Cs + Cf + Cp) / (Cs + Cf)
+    beta_h = (Cs + Cf) / (Cs + Cf + Cp)
+    Vl     = Gh (Vin + n_sample) + n_residue + Vos / beta_h
+    V0     = Vl - e(Vl) / beta_h
 
-with Gh the hold gain that the transistors show. It is not rebuilt from the capacitors,
-because the sampling network loses a little of the input in a way that no term above
-holds. The comparators decide d = +1 above vth_hi, d = -1 below vth_lo and d = 0
+with Gh the linear hold gain that the transistors show, the slope over held inputs of
++0.55, -0.55 and 0 V that each follow the same preceding slot, with the large-signal
+error added back. It is not rebuilt from the capacitors, because the sampling network
+loses a little of the input in a way that no term above holds. The comparators decide d = +1 above vth_hi, d = -1 below vth_lo and d = 0
 between, on V0 to V9, and the code is
 
     code = clamp(floor((1024 + sum of d_i 2^(10-i)) / 2), 0, 1023)
@@ -50,7 +59,7 @@ at each speed:
 |---|---|---|
 | sine | 4096 samples, 2039 cycles (124.5 kHz at 250 kS/s, 15.6 kHz at 31.25 kS/s), -0.5 dBFS | sndr_fast_db, sndr_slow_db, sfdr_fast_db, sfdr_slow_db |
 | ramp | 65536 samples from 4 LSB below code 0 to 4 LSB above code 1023 | dnl_lsb, inl_lsb (largest magnitude over both speeds) |
-| gains | the model's own G of each set and speed | gain_agreement_pct against the transistors' static gains |
+| gains | the model's own G of each set and speed, and its settled residues of set B for the held V0 of points high and low | gain_agreement_pct, the largest of the gains' differences from the transistors' static gains and of the difference of the span between the +0.5 V and -0.5 V residues |
 
 The sine is coherent, so no window is used. DNL is the code density of the ramp over
 codes 1 to 1022 against their mean, and INL is its running sum, so the end points are
@@ -59,28 +68,33 @@ error do not clip the peaks.
 
 ## Results
 
-From the model bench in the whole CI run of commit 7ff308a, which gave the same
-figures as `signoff sim signoff/sensorcyclicadc.toml model --corner CORNER --samples 0`
-at commit 8289e3c. The parameters came from the extracted OTA, CMFB and capacitor array
-with the other blocks as schematics.
+From `signoff sim signoff/sensorcyclicadc.toml model --corner CORNER`, one corner a run,
+two corners at a time on a shared machine. The parameters came from the extracted OTA,
+CMFB and capacitor array with the other blocks as schematics. gain_agreement_pct is the
+worst of the four static gains and the two residue spans at +-0.5 V.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| sndr_fast_db | 56.83 | 56.94 | 56.92 | 55.68 | at least 50, stretch 56 |
-| sndr_slow_db | 56.82 | 57.04 | 56.94 | 55.67 | at least 50, stretch 56 |
-| sfdr_fast_db | 81.12 | 80.88 | 77.42 | 79.44 | |
-| sfdr_slow_db | 80.36 | 81.16 | 81.40 | 78.31 | |
-| dnl_lsb | 0.373 | 0.358 | 0.262 | 0.292 | stretch at most 0.8 |
-| inl_lsb | 0.280 | 0.287 | 0.269 | 0.321 | |
-| gain_agreement_pct | 0.0236 | 0.0250 | 0.0231 | 0.0374 | at most 0.1 |
+| sndr_fast_db | 56.87 | 57.02 | 56.94 | 55.68 | at least 50, stretch 56 |
+| sndr_slow_db | 56.83 | 57.09 | 56.96 | 55.58 | at least 50, stretch 56 |
+| sfdr_fast_db | 80.00 | 80.14 | 79.13 | 79.60 | |
+| sfdr_slow_db | 80.09 | 80.70 | 79.91 | 78.92 | |
+| dnl_lsb | 0.276 | 0.292 | 0.275 | 0.381 | stretch at most 0.8 |
+| inl_lsb | 0.261 | 0.253 | 0.248 | 0.319 | |
+| gain_agreement_pct | 0.0227 | 0.0249 | 0.0228 | 0.0346 | at most 0.1 |
+| hold_gain_fast | 0.99962 | 0.99965 | 0.99952 | 0.99850 | |
+| hold_gain_slow | 0.99954 | 0.99979 | 0.99953 | 0.99588 | |
+| residue span at +-0.5 V, slow, model / transistors (V) | 0.9995 / 0.9994 | 1.0001 / 0.99994 | 0.99933 / 0.99919 | 0.99128 / 0.99126 | |
 | noise_input_estimate_uvrms | 472.1 | 460.4 | 460.4 | 568.3 | |
-| run time of one corner | 229 s | 235 s | 229 s | 219 s | |
+| run time of one corner | 309 s | 289 s | 287 s | 323 s | |
 
-The run times are from the CI run, which ran other benches beside these, one thread
-each. The SNDR is set by noise: the
+Before the points for the hold gain and the dc runs were added, the same bench took 189 s
+at tt on this machine and 219 to 235 s a corner in the CI run, so the corner now costs
+about 90 s more, nearly all of it in the MDAC runs (mdac_fast 96 to 100 s against 66 s,
+mdac_slow 106 to 132 s against 49 s). The SNDR is set by noise: the
 ideal model (no parameters loaded) gives 61.5 dB at -0.5 dBFS, and the 85 C noise estimate takes it to
 about 57 dB, and to 55.7 dB at ff_hot, where the residue noise is largest. That misses
-the 56 dB stretch row at ff_hot, which is listed in signoff/pending. The gain agreement
+the 56 dB stretch row at ff_hot, which is listed in signoff/pending. At ff_hot and the slow speed the held +0.55 V input is 4.2 mV low and the -0.55 V input 0.3 mV high, and the residue span at +-0.5 V is 0.9 % short of 1 V. The model follows the span within 0.002 %. The gain agreement
 of about 0.02 % is mostly extracted coupling from the summing plates to nets that follow
 the output during amplify, which acts as feedback capacitance and is in neither Cs nor
 Cf (doc/model_parameters.md).
@@ -102,9 +116,9 @@ f1839c1 (the CI run of 7ff308a gave the same codes).
 | 250.25 | 762 | 763 | 762 |
 | 499.25 | 1011 | 1012 | 1010 |
 
-Both agree at mid-scale, and they part by 1 to 2 LSB toward the ends. The model widens
-the range by its hold gain of 1.0019, which the MDAC run measures at held inputs of 0.23
-and 0.37 V. The transistor converter narrows it by about 0.2 %. At the ends of the range
-the first four or five residues sit between 0.5 and 0.6 V, at the edge of the OTA's output swing, where we
-expect the OTA to lose gain. The model takes the OTA gain at small signal, so it does
-not hold that loss. This was not checked by a run of the OTA at large swing.
+Both agree at mid-scale, and they part by 1 to 2 LSB toward the ends. These codes came from
+the parameters before the hold-gain change. At that time the model widened the range by a
+hold gain of 1.0019, the slope between two points with different histories
+(doc/notes/model-hold-gain-history.md). The hold gain is now 0.9996 at tt, and the OTA's
+large-signal loss is a term of the model. The codes have not been made again with the new
+parameters.

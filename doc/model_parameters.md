@@ -19,7 +19,8 @@ ngspice error, failed step or missing value stops the script with a non-zero exi
 | thresholds | both comparators on the ladder, 2 kOhm source, bisection over ten strobes | vth_hi_mv, vth_lo_mv |
 | rnoise | one ladder segment of rppd | a check that poly resistors make noise |
 | noise_track, noise_amplify_fast, noise_amplify_slow | track and amplify phases held by DC levels, `.noise` at 85 C | the noise figures |
-| mdac_fast, mdac_slow | whole core with PWL phases on the sequencer's grid | gain of each set, hold gain, settling, vref_v |
+| dc_fast, dc_slow | set A's amplify phase held by DC levels, DC sweep of the OTA's differential input | the OTA's large-signal error, ota_cubic and ota_quintic |
+| mdac_fast, mdac_slow | whole core with PWL phases on the sequencer's grid | gain of each set, hold gain, settling, vref_v, residues at +-0.5 V |
 
 The held-phase runs hold the bootstrapped gates at 0.6 V plus 0.92 VDD, the closed-switch
 Vgs of a bootstrap cell after charge sharing, and give the floating summing nodes and the
@@ -29,28 +30,58 @@ CMFB's ctl node their DC level through 1e12 H inductors, which are open above a 
 
 The MDAC runs follow the power-up wait and the first track of a conversion. Then each input
 point gets a short track (10 half-clocks), the hold slot, set B's amplify of V0 (slot 2) and,
-for points a and b, set A's amplify of the V1 that it sampled in slot 2 (slot 3). Every
-amplify is stretched, by 840 ns at 25 MHz and 3.36 us at 3.125 MHz. So each point gives the
-residue at the normal end of the amplify (160 ns or 1280 ns after it starts) and a settled
-one at the end of the stretch. Set A samples V1 at the end of the stretch, so it amplifies a
+for points a and b, set A's amplify of the V1 that it sampled in slot 2 (slot 3). The
+amplifies of points a and b are stretched, by 240 ns at 25 MHz and 960 ns at 3.125 MHz, so
+they give the residue at the normal end of the amplify (160 ns or 1280 ns after it starts)
+and a settled one at the end of the stretch. The other points are read at the normal end. Set A samples V1 at the end of the stretch, so it amplifies a
 settled V1. After slot 3 the next track starts one half-clock late, so set A leaves the
 summing node before set B joins it, as at any slot boundary.
 
 At the slow speed the wait and the first track run on the fast grid with the slow bias
 already on, which saves a third of the run. At tt the whole slow wait moved the slow gain by
-4e-6 of itself. Point c runs at the fast speed only.
+4e-6 of itself. Both speeds run every point.
 
 | Point | Held input V0 | d of set B | V1 | d of set A | V2 |
 |---|---|---|---|---|---|
 | a | +0.23 V | +1 | -0.14 V | 0 | -0.28 V |
 | b | +0.37 V | +1 | +0.14 V | 0 | +0.28 V |
 | c | -0.23 V | -1 | +0.14 V | | |
+| high | +0.55 V | +1 | +0.50 V | | |
+| c2 | -0.23 V | -1 | +0.14 V | | |
+| low | -0.55 V | -1 | -0.50 V | | |
+| c3 | -0.23 V | -1 | +0.14 V | | |
+| zero | 0 V | 0 | 0 V | | |
 
 Each gain is the slope between points a and b at one decision, so the OTA offset and the DAC
 term drop out. Set A's slope needs both V1 inside the range of one decision, with V2 well
 inside the output swing. The earlier points (0.16 V and 0.30 V) gave V1 of -0.28 V and 0 V,
 for which no common decision keeps V2 within 0.3 V, so the points were moved up. The settling
-step at point a is now -0.37 V (it was -0.44 V).
+step at point a is -0.37 V.
+
+The hold gain comes from points high, low and zero. Each of them follows a copy of point c,
+so every held V0 starts from the same state: the same input, decision and residue in the
+slot before, and the same short track. An earlier hold gain was the slope between points a
+and b, of which a follows the power-up wait and b follows set A's amplify. It read 1.0018 at
+tt, more than a flip-around with a finite-gain OTA can give. Points high and low also leave
+set B's residues at +0.5 and -0.5 V, where the model's large-signal term is checked.
+
+Every amplify was stretched by 840 ns and 3.36 us before the points for the hold gain were
+added. At tt the residues at the end of those stretches and at the normal end of the
+amplify differed by at most 0.25 uV at either speed, so the shorter stretches and the
+unstretched points read the same residues to well below what the gains resolve.
+
+## OTA static transfer
+
+The dc runs hold set A's amplify phase as the ac runs do and sweep the OTA's differential
+input in 200 steps over 1.5 times the input that the output swing of 0.6 V needs, centred on
+the offset. The input is fitted as a fifth-order polynomial of the output difference over
+|Vout| <= 0.6 V. The slope at zero is the gain, which must agree with the ac run's gain at
+10 Hz within 5 %, and the odd terms beyond it are the OTA's large-signal error
+
+    e(Vout) = ota_cubic Vout^3 + ota_quintic Vout^5
+
+the input that an output of Vout needs beyond Vout / A. The even terms come from the layout's
+small asymmetry and are left out.
 
 ## Parameters
 
@@ -62,7 +93,9 @@ step at point a is now -0.37 V (it was -0.44 V).
 | ota_gain_fast_db, ota_gain_slow_db | dB | OTA differential gain at 10 Hz, (outp - outn) over (inp - inn) at its pins, inside the loaded loop of set A's amplify |
 | gain_b_fast, gain_b_slow | | static interstage gain of set B, slope of the settled V1 over V0 between points a and b |
 | gain_a_fast, gain_a_slow | | static interstage gain of set A, slope of the settled V2 over the V1 that set A sampled, between points a and b |
-| hold_gain_fast, hold_gain_slow | | slope of the held V0 over the input between points a and b |
+| hold_gain_fast, hold_gain_slow | | linear hold gain, the least-squares slope over points high, low and zero of the held V0 plus e(V0) / beta_hold over the input, with beta_hold = (cs_a + cf_a) / (cs_a + cf_a + cp) |
+| ota_cubic_fast, ota_quintic_fast, ota_cubic_slow, ota_quintic_slow | V/V^3, V/V^5 | the OTA's large-signal error e(Vout) at each speed, from the dc runs |
+| swing_v0_high_fast, swing_v1_high_fast, swing_v0_low_fast, swing_v1_low_fast (and _slow) | V | held V0 and settled V1 of points high and low, which the model bench compares with the model's residues for the same V0 |
 | settle_fast, settle_slow | | (V1 at the normal end - settled V1) / (settled V1 - V0) at point a, set B's amplify. A negative value means the residue falls short of its final value |
 | vref_v | V | effective DAC reference, (V1(d = -1) - V1(d = +1)) / (2 gain_b_fast cs_b/(cs_b + cf_b)) at equal V0, taken from points a and c through the measured slope |
 | vos_mv | mV | OTA input-referred offset, the operating point's output difference over the DC gain, with nominal devices |
@@ -77,7 +110,8 @@ With these names the residue of an amplify by set X (A in slots 3, 5, 7, 9 and B
     V(i+1) = gain_x * (V(i) - d * cs_x/(cs_x + cf_x) * vref_v) + 2 * vos
 
 and the static gain of the capacitors and the OTA is
-(cs + cf)/cf / (1 + (cs + cf + cp)/(cf * A)), with A the OTA gain as a ratio.
+(cs + cf)/cf / (1 + (cs + cf + cp)/(cf * A)), with A the OTA gain as a ratio. At large swing the residue loses a further
+e(V(i+1)) (cs + cf + cp)/cf, the OTA's large-signal error over the feedback factor.
 
 The cap_cmim value is computed as the kit's cmim_core model does, with w and l in um:
 C = CJ w l + 2 CJSW (w + l), times 1 + TC1 (T - 27) + TC2 (T - 27)^2. CJ is the corner's
