@@ -37,7 +37,11 @@ testbench and its flow were built. "model" in the Source column means the real-n
 model with this corner's parameters from transistor runs on the extracted core
 (doc/model.md), "RTL" the sequencer in Icarus and "flow" its OpenROAD layout. The
 whole CI run of commit 8f01bdd, which tidied how the model bench reads its files, gave
-every figure the same in 64.2 minutes, and the commits after it change only this README.
+every figure the same in 64.2 minutes, and the commits after it change only this README. The first-stage common-mode loop row is newer than both runs. Its bench now holds the
+extracted OTA and judges the closed-loop poles, and its figure comes from `signoff sim`
+runs of that bench at the four corners (doc/notes/ota-first-stage-cm-loop.md). The model rows
+and the model bench's run times come from `signoff sim` runs of the model bench at the four
+corners after its hold gain and large-signal term changed (doc/model.md).
 doc/datasheet.md gives the figures as a chip integrator reads them, with min, typical and max over the corners.
 
 | Row | Limit | Worst | Where | Source | Status |
@@ -63,17 +67,17 @@ doc/datasheet.md gives the figures as a chip integrator reads them, with min, ty
 | output common mode at the end of the wait | at most 20 mV | 1.79 mV | ff_hot | extracted core | met |
 | boost capacitor voltage at the end of the wait | at most 5 % | 0.0094 % | ss_cold | extracted core | met |
 | model SNDR at 250 kS/s, noise estimated at 85 C | at least 50 dB | 55.68 dB | ff_hot | model | met |
-| model SNDR at 31.25 kS/s, noise estimated at 85 C | at least 50 dB | 55.67 dB | ff_hot | model | met |
-| model SNDR at both speeds (stretch) | at least 56 dB | 55.67 dB | ff_hot, slow | model | missed, listed |
-| model DNL, largest magnitude (stretch) | at most 0.8 LSB | 0.373 LSB | tt | model | met |
-| interstage gain, model against extracted transistors | at most 0.1 % | 0.0374 % | ff_hot | model | met |
+| model SNDR at 31.25 kS/s, noise estimated at 85 C | at least 50 dB | 55.58 dB | ff_hot | model | met |
+| model SNDR at both speeds (stretch) | at least 56 dB | 55.58 dB | ff_hot, slow | model | missed, listed |
+| model DNL, largest magnitude (stretch) | at most 0.8 LSB | 0.381 LSB | ff_hot | model | met |
+| interstage gain and residue span at +-0.5 V, model against extracted transistors | at most 0.1 % | 0.0346 % | ff_hot | model | met |
 | sequencer testbench against the model, failed checks | 0 | 0 | | RTL | met |
 | outputs unknown after reset | 0 | 0 | | RTL | met |
 | violations after detailed routing | 0 | 0 | | flow | met |
 | setup slack, slow and fast corners, 5 % derate | at least 0 ns | 3.51 ns | slow corner | flow | met |
 | hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.14 ns | fast corner | flow | met |
 | common mode 2 us after a forced start, both speeds (project) | at most 20 mV | 8.6 mV | ss_cold, fast | extracted core | met |
-| OTA first-stage common-mode loop margin (project) | at least 45 deg | 63.8 deg | ff_hot, fast | extracted core | met |
+| OTA first-stage common-mode loop margin, from its least damped closed-loop pole (project) | at least 45 deg | 63.0 deg | ss_cold, fast | extracted core | met |
 | CMFB start-up loop margin (project) | at least 45 deg | 49.1 deg | ff_hot, slow | extracted core | met |
 | residue switch on-resistance, 0.3 to 0.9 V (project) | at most 7 kOhm | 2.97 kOhm | ss_cold | schematic | met |
 | gate-oxide margin below VDD + 0.1 V, whole conversion (project) | at least 0 mV | 35.5 mV | ss_cold, -250.75 LSB | extracted core | met |
@@ -103,10 +107,12 @@ error at ff_hot (-4 LSB at 499.25 LSB against 4), the CMFB start-up loop
 first conversion (16.2 mV against 20) and the in-core comparator threshold (18.6 mV
 at ff_hot against 25). The slow-speed code error at ff_hot is the same code with the
 step bounded at 0.5 ns as at 2 ns (below), so it is not a solver effect. The model's
-MDAC runs at ff_hot show it before the first amplify: set A's hold gain is 0.9931 at the
-slow speed against 1.0004 at the fast one, a 0.7 % loss that is 3.5 LSB at the top of
-the range. We expect leakage from the floating summing plates over the eight times
-longer track and hold at 85 C, but that has not been checked by a run.
+MDAC runs at ff_hot show it before the first amplify. With every held input after the
+same preceding slot, the +0.55 V input is held 4.2 mV low at the slow speed and the
+-0.55 V input only 0.3 mV high, so the loss falls on the top of the range. The next held
+input also moves by 4.3 mV between a preceding residue of +0.5 V and one of -0.5 V. We
+expect leakage over the eight times longer track and hold at 85 C that depends on the
+plates' levels, but no run has found its path (doc/notes/model-hold-gain-history.md).
 
 ### Drawn blocks
 
@@ -190,7 +196,7 @@ in as schematics through the bench's own `.include` lines.
 |---|---|---|
 | ota_ac | OTA, CMFB, bias, amplify-phase caps and switches | loop_gain_db, phase_margin_deg |
 | ota_unity_ac | the same in the hold and the track configuration | phase_margin_deg for each |
-| ota_cm_ac | the OTA's first-stage common-mode loop in the amplify configuration; the loop lies inside the OTA, so the deck carries its own copy of circuits/ota.sp with the load gates brought out as the break, plus the drawn layout's wiring as loads, which must be kept in step with the block by hand | phase_margin_deg after a sign check |
+| ota_cm_ac | the amplify configuration of ota_ac with the MDAC loop closed, both references driven in common mode | phase_margin_deg from the least damped closed-loop pole of four common-mode responses (Python post step) |
 | cmfb_ac | common-mode loop through the SC CMFB | phase_margin_deg after a sign check |
 | cmfb_init_ac | common-mode loop of the CMFB start-up amplifier in the power-up wait | phase_margin_deg after a sign check |
 | cmfb_force | start from outputs forced near 0 V and near VDD, summing nodes on the IP's wait-state switches | cm_error_mv |
@@ -204,7 +210,7 @@ in as schematics through the bench's own `.include` lines.
 | converter_mux | the same with a multiplexer step to the opposite full scale after track falls in every conversion | code_error_lsb |
 | converter_sequence | +0.65 V, 0.25 LSB, -0.65 V and 0.25 LSB from power-up, then 300.25 LSB cut by a reset during slot 5 and two more conversions of it | code_error_lsb of every code given with valid high, an over-range one against 1023 or 0 |
 | converter_sine | thirteen conversions of a continuous sine at 0.95 of full scale and 46.875 kHz | code_error_lsb of conversions 2 to 13 against the input at each sampling instant |
-| model (command) | this corner's transistor runs for the model's parameters (doc/model_parameters.md), then the model in Icarus: a sine at each speed and a ramp | sndr_fast_db, sndr_slow_db, dnl_lsb, gain_agreement_pct |
+| model (command) | this corner's transistor runs for the model's parameters (doc/model_parameters.md), then the model in Icarus: a sine at each speed, a ramp, and set B's residues at +-0.5 V for the transistors' held inputs | sndr_fast_db, sndr_slow_db, dnl_lsb, gain_agreement_pct |
 | sequencer (command, no corners) | rtl/sequencer.sv driving the model's phase-driven stage in Icarus, ideal and with typed-in parameters, at both speeds, with speed changes and resets | failures, reset_unknowns |
 | flow (command, no corners) | rtl/sequencer.sv through the kit's stock OpenROAD flow, timed at the slow and fast corners | route_violations, setup_slack_ns, hold_slack_ns, area_um2, power_uw |
 
@@ -233,7 +239,7 @@ runs in parallel). Each bench's `minutes` is the time-out of one run.
 |---|---|---|---|---|---|
 | ota_ac | 8 | 3 to 6 s | 3 to 7 s | 0.6 | 2 |
 | ota_unity_ac | 8 | 5 to 8 s | 5 to 14 s | 1.0 | 2 |
-| ota_cm_ac | 8 | 1 to 2 s | 2 s | 0.2 | 2 |
+| ota_cm_ac | 8 | 3 to 5 s | 3 to 5 s | 0.5 | 2 |
 | cmfb_ac | 8 | 4 to 9 s | 5 to 8 s | 0.9 | 2 |
 | cmfb_init_ac | 8 | 4 to 5 s | 4 s | 0.5 | 2 |
 | cmfb_force | 8 | 15 to 30 s | 104 to 123 s | 8.7 | 5 |
@@ -245,7 +251,7 @@ runs in parallel). Each bench's `minutes` is the time-out of one run.
 | startup | 4 | 237 to 257 s |  | 16.3 | 10 |
 | converter | 45 | 362 to 452 s | 388 to 415 s | 300.6 | 20 |
 | converter_mux | 2 | 396 to 405 s |  | 13.3 | 20 |
-| model | 4 | 219 to 235 s, both speeds |  | 15.2 | 10 |
+| model | 4 | 287 to 323 s, both speeds (signoff sim, below) |  | 20.3 | 10 |
 | sequencer | 1 | 20 s, both speeds |  | 0.3 | 2 |
 | flow | 1 | 252 s on two threads |  | 8.4 | 12 |
 
