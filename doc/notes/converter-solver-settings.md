@@ -2,7 +2,7 @@
 
 The converter, converter_mux, converter_sequence, converter_sine and startup decks
 share benches/include/converter_tran.sp and converter_run.sp: reltol=1e-4 (the
-project's default), a step bound of 2 ns at the fast speed and 16 ns at the slow
+project's default), a step bound of 4 ns at the fast speed and 16 ns at the slow
 one, and trtol 7. They used to run at reltol=1e-5 with a 0.25 ns bound, which was
 chosen to make the co-simulation stops rarer (see the note on the converter
 stops). With the sequencer as XSPICE gates that reason is gone, and the deck's
