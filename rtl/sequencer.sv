@@ -128,7 +128,7 @@ module sequencer (
       p.a_d1p   = (h < WAIT_LOOP + 1);
       p.a_d2n   = (h < WAIT_LOOP + 1);
       p.a_res_s = (h >= WAIT_LOOP + 2) && (h < -4);
-      p.a_sum   = (h >= WAIT_LOOP + 3) && (h < -3);
+      p.a_sum   = (h >= WAIT_LOOP + 1) && (h < -3);
       p.cm_p1   = 1'b1;
       return p;
     end
@@ -148,9 +148,19 @@ module sequencer (
     p.a_ref   = (h < TRACK_END - 2);
     p.a_in    = (h >= 1) && (h < TRACK_END - 1);
     p.b_res_s = (h >= 3) && (h < TRACK_END + SLOT_LEN);
-    p.b_sum   = (h < TRACK_END);
+    p.b_sum   = (h < TRACK_END - 2);
     p.track   = (h >= 2) && (h < TRACK_END);
     p.a_res_f = (h >= TRACK_END);
+
+    // hold start
+    // The output still holds set B's last residue, so set A's signal plates step by
+    // up to 0.9 V when they leave the input for it. Set A's summing plates join the
+    // summing node at 89, set B's go to vrefn, Cf reaches the output at 90 and the Cs
+    // halves at 92, once the loop on Cf has brought the output near the input. A
+    // larger first step pulls the summing node below ground, where the off NMOS on it
+    // leak enough at 85 C to cost 4 LSB at the slow speed.
+    p.a_sum   = (h == TRACK_END - 1);
+    p.b_ref   = (h == TRACK_END - 1);
 
     // slot 10 strobe ends in the next conversion
     p.strobe_even = (h == 0);
@@ -166,12 +176,12 @@ module sequencer (
 
       if (slot % 2 == 1) begin
         // set A amplifies (slot 1: holds), set B samples
-        p.a_sum   = (s >= 1);
-        p.b_ref   = (s >= 1) && (s < 9);
+        p.a_sum   = (s >= 1) || (slot == 1);
+        p.b_ref   = (s >= 1 || slot == 1) && (s < 9);
         if (slot >= 3)
           p.b_res_s = (s >= 3);
         if (slot == 1)
-          p.a_res_s = 1'b1;
+          p.a_res_s = (s >= 2);
         else if (s >= 1) begin
           p.a_d1p = d_hi || d_lo;
           p.a_d1n = !(d_hi || d_lo);

@@ -43,7 +43,7 @@ module sequencer_tb;
     dac_b = dac_of(b_d1p, b_d1n, b_d2p, b_d2n);
   end
 
-  always @(posedge a_sum or posedge b_sum or posedge a_d1p or posedge a_d1n or posedge a_d2p
+  always @(posedge a_sum or posedge a_res_s or posedge b_sum or posedge a_d1p or posedge a_d1n or posedge a_d2p
            or posedge a_d2n or posedge b_d1p or posedge b_d1n or posedge b_d2p or posedge b_d2n) begin
     #1;
     if (a_sum && !a_in && (a_d1p || a_d1n)) residue = 2.0 * held_a - dac_a;
@@ -101,6 +101,23 @@ module sequencer_tb;
       if (a_sum && b_sum && !track) fail("both sets on the summing node outside track");
       if (cm_p1 && cm_p2) fail("CMFB refresh phases overlap");
     end
+  end
+
+  // A summing plate that floats while its signal plates close onto another node can
+  // be pulled below ground, so every closing edge must find that set's summing
+  // plates on the summing node or on vrefn. Set B's Cf is wired to the output, so
+  // only its residue and DAC switches are checked.
+  always @(posedge a_in or posedge a_res_s or posedge a_res_f or posedge a_d1p or posedge a_d1n
+           or posedge a_d2p or posedge a_d2n) begin
+    #1;
+    if (rst_n && dut.rst_ok && !a_sum && !a_ref)
+      fail("set A's signal plates closed while its summing plates float");
+  end
+
+  always @(posedge b_res_s or posedge b_d1p or posedge b_d1n or posedge b_d2p or posedge b_d2n) begin
+    #1;
+    if (rst_n && dut.rst_ok && !b_sum && !b_ref)
+      fail("set B's signal plates closed while its summing plates float");
   end
 
   // no switch on the residue bus within a half-clock of a strobe edge
