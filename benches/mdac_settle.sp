@@ -43,16 +43,16 @@ Va_in pa_in 0 pwl(0 0 {c0+hc} 0 {c0+hc+e} {vdd} {c0+89*hc} {vdd} {c0+89*hc+e} 0)
 Va_ref pa_ref 0 pwl(0 0 {t_ramp} {vdd} {c0-56*hc} {vdd} {c0-56*hc+e} 0 {c0-2*hc} 0 {c0-2*hc+e} {vdd}
 + {c0+88*hc} {vdd} {c0+88*hc+e} 0
 + {c0+102*hc} 0 {c0+102*hc+e} {vdd} {c0+110*hc+stretch} {vdd} {c0+110*hc+stretch+e} 0)
-Va_sum pa_sum 0 pwl(0 0 {c0-53*hc} 0 {c0-53*hc+e} {vdd} {c0-3*hc} {vdd} {c0-3*hc+e} 0
-+ {c0+91*hc} 0 {c0+91*hc+e} {vdd} {c0+101*hc} {vdd} {c0+101*hc+e} 0)
+Va_sum pa_sum 0 pwl(0 0 {c0-55*hc} 0 {c0-55*hc+e} {vdd} {c0-3*hc} {vdd} {c0-3*hc+e} 0
++ {c0+89*hc} 0 {c0+89*hc+e} {vdd} {c0+101*hc} {vdd} {c0+101*hc+e} 0)
 Va_res_s pa_res_s 0 pwl(0 0 {c0-54*hc} 0 {c0-54*hc+e} {vdd} {c0-4*hc} {vdd} {c0-4*hc+e} 0
-+ {c0+90*hc} 0 {c0+90*hc+e} {vdd} {c0+112*hc+stretch} {vdd} {c0+112*hc+stretch+e} 0)
++ {c0+92*hc} 0 {c0+92*hc+e} {vdd} {c0+112*hc+stretch} {vdd} {c0+112*hc+stretch+e} 0)
 Va_res_f pa_res_f 0 pwl(0 0 {c0+90*hc} 0 {c0+90*hc+e} {vdd})
 Va_dac pa_dac 0 pwl(0 0 {t_ramp} {vdd} {c0-55*hc} {vdd} {c0-55*hc+e} 0)
 Vb_sum pb_sum 0 pwl(0 0 {t_ramp} {vdd} {c0-56*hc} {vdd} {c0-56*hc+e} 0 {c0-4*hc} 0 {c0-4*hc+e} {vdd}
-+ {c0+90*hc} {vdd} {c0+90*hc+e} 0 {c0+102*hc} 0 {c0+102*hc+e} {vdd})
++ {c0+88*hc} {vdd} {c0+88*hc+e} 0 {c0+102*hc} 0 {c0+102*hc+e} {vdd})
 Vb_ref pb_ref 0 pwl(0 0 {t_ramp} {vdd} {c0-5*hc} {vdd} {c0-5*hc+e} 0
-+ {c0+91*hc} 0 {c0+91*hc+e} {vdd} {c0+99*hc} {vdd} {c0+99*hc+e} 0)
++ {c0+89*hc} 0 {c0+89*hc+e} {vdd} {c0+99*hc} {vdd} {c0+99*hc+e} 0)
 Vb_res_s pb_res_s 0 pwl(0 0 {c0+3*hc} 0 {c0+3*hc+e} {vdd} {c0+101*hc} {vdd} {c0+101*hc+e} 0)
 Vb_dac pb_dac 0 pwl(0 0 {c0+102*hc} 0 {c0+102*hc+e} {vdd})
 Vstrobe_odd pstrobe_odd 0 pwl(0 0 {c0+100*hc} 0 {c0+100*hc+e} {vdd} {c0+102*hc} {vdd} {c0+102*hc+e} 0)

@@ -223,7 +223,7 @@ class Schedule:
         self.add("a_d1p", 0, c0 - 55 * wait_hc)
         self.add("a_d2n", 0, c0 - 55 * wait_hc)
         self.add("a_res_s", c0 - 54 * wait_hc, c0 - 4 * wait_hc)
-        self.add("a_sum", c0 - 53 * wait_hc, c0 - 3 * wait_hc)
+        self.add("a_sum", c0 - 55 * wait_hc, c0 - 3 * wait_hc)
         self.add("cm_init", 0, c0 + 84 * wait_hc)
 
         # The first track is whole and on the wait's grid. Later ones are ten
@@ -236,13 +236,13 @@ class Schedule:
             s2 = s1 + 11 * hc + stretch
             self.add("a_ref", start - 2 * wait_hc if index == 0 else start, s0 - 2 * unit)
             self.add("a_in", start + unit, s0 - unit)
-            self.add("b_sum", start - 4 * wait_hc if index == 0 else start, s0)
+            self.add("b_sum", start - 4 * wait_hc if index == 0 else start, s0 - 2 * unit)
             self.add("b_res_s", start + 3 * unit, s0 + 11 * hc)
 
             # hold slot, set B samples V0
-            self.add("a_res_s", s0, s2)
-            self.add("a_sum", s0 + hc, s1)
-            self.add("b_ref", s0 + hc, s0 + 9 * hc)
+            self.add("a_res_s", s0 + 2 * hc, s2)
+            self.add("a_sum", s0 - unit, s1)
+            self.add("b_ref", s0 - unit, s0 + 9 * hc)
             self.add("strobe_odd", s0 + 10 * hc, s1 + hc)
 
             # set B amplifies, set A samples V1

@@ -41,10 +41,15 @@ nothing. The sampling set then tracks the output for 120 ns through about 3 kOhm
 still more than 40 time constants.
 
 Track runs from half-clock 1 (input switches close) to 89, with set A's summing plates
-opening at 88. Set B stays in the loop through track with its Cs halves on the output
-from half-clock 3. In the hold (slot 1) set A's Cs halves and Cf go to the output at
-half-clock 90 and its summing plates join the summing node at 91. Set A's Cf stays on
-the output until the next conversion starts. The track output falls at 90, one half-clock after the input switches
+opening at 88. Set B stays in the loop until 88 with its Cs halves on the output
+from half-clock 3, and its summing plates go to vrefn at 89. Set A's summing plates
+join the summing node at 89, its Cf goes to the output at 90 and its Cs halves at 92.
+The output still holds set B's last residue when the hold starts, so set A's signal
+plates step by up to 0.9 V (differential) onto it. With Cf alone the step on the
+summing node is half as large, and by 92 the loop has brought the output close to the
+input, so the Cs halves barely move it. The summing node then stays above ground,
+where the off NMOS switches on it leak too little to matter (see the design note
+"Summing node below ground at the hold start"). Set A's Cf stays on the output until the next conversion starts. The track output falls at 90, one half-clock after the input switches
 open, and the multiplexer may switch while it is low. The code of a conversion is added
 from its ten decisions at half-clock 2 of the next conversion, when valid is high for
 one clock:
@@ -65,8 +70,8 @@ plates sit on vrefn and its Cs halves take the d = 0 DAC charge (one half on vre
 one on vrefn, on each side).
 
 At half-clock -56 set A's summing plates leave vrefn and set B leaves the summing
-node. The DAC switches open at -55, set A's Cs halves go to the output at -54 and its
-summing plates join the summing node at -53. From then on the OTA is in closed loop
+node. The DAC switches open and set A's summing plates join the summing node at -55,
+and set A's Cs halves go to the output at -54. From then on the OTA is in closed loop
 around set A's Cs. Both sides hold the same charge, so the outputs sit at vcm with no
 difference other than the OTA offset over the loop's feedback factor (wait_difference_mv
 in the converter deck). Set B leaves vrefn at -5, while that loop still holds, and
