@@ -63,3 +63,22 @@ same order (Cs halves at -54, summing plates at -53), and the summing plates now
 at -55. The sequencer testbench fails when a signal plate of either set closes while
 that set's summing plates float. The model bench's MDAC runs and the mdac_settle bench
 follow the new timing.
+
+## Checks after the fix
+
+The converter bench gave these codes with the new sequencer (the 499.25 LSB runs from
+`signoff sim`, the -499.75 LSB runs from copies of their run folders with only the input
+changed, same settings).
+
+| Corner | Speed | 499.25 LSB | -499.75 LSB |
+|---|---|---|---|
+| ff_hot | slow | 1010 (-1 LSB) | 13 (+1 LSB) |
+| ff_hot | fast | 1010 (-1 LSB) | 13 (+1 LSB) |
+| tt | slow | 1010 (-1 LSB) | 13 (+1 LSB) |
+| ss_hot | slow | 1010 (-1 LSB) | 13 (+1 LSB) |
+| ss_cold | slow | 1011 (0 LSB) | 13 (+1 LSB) |
+
+In the saved ff_hot slow run no summing plate went below +0.09 V anywhere in the
+second conversion outside the hold start. The model bench at ff_hot now gives a hold
+gain of 1.0013 at the slow speed and 1.0019 at the fast one (0.9931 and 1.0004 before),
+and mdac_settle at ss_hot still settles to 0.034 mV.
