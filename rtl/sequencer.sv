@@ -53,6 +53,9 @@ module sequencer (
 
   localparam int HALVES     = 200;
   localparam int TRACK_END  = 90;
+  localparam int TRACK_A_DAC  = 3;
+  localparam int TRACK_B_BACK = 18;
+  localparam int TRACK_INPUT  = 21;
   localparam int SLOT_LEN   = 11;
   localparam int WAIT_CLKS  = 32;
   localparam int INIT_CLKS  = 42;
@@ -145,11 +148,21 @@ module sequencer (
     // Every switch on the residue bus (a_res_s, a_res_f, b_res_s) changes at
     // least one half-clock away from a strobe edge, because a bootstrap that
     // turns off pulls the bus for a few ns while the comparators integrate.
-    p.a_ref   = (h < TRACK_END - 2);
-    p.a_in    = (h >= 1) && (h < TRACK_END - 1);
-    p.b_res_s = (h >= 3) && (h < TRACK_END + SLOT_LEN);
-    p.b_sum   = (h < TRACK_END);
-    p.track   = (h >= 2) && (h < TRACK_END);
+    // Set B closes the OTA through track and still holds the last residue but
+    // one, which rails the outputs after an over-range input, and after a reset
+    // its Cs holds whatever it had. So track begins by closing set A's Cs, with
+    // the d = 0 charge, around the OTA and letting set B sample the outputs it
+    // holds, as the power-up wait does. Set A tracks the input after that.
+    p.a_ref   = (h < TRACK_A_DAC + 1) || ((h >= TRACK_INPUT - 1) && (h < TRACK_END - 2));
+    p.a_d1p   = (h >= TRACK_A_DAC) && (h < TRACK_A_DAC + 2);
+    p.a_d2n   = (h >= TRACK_A_DAC) && (h < TRACK_A_DAC + 2);
+    p.a_res_s = (h >= TRACK_A_DAC + 3) && (h < TRACK_B_BACK);
+    p.a_sum   = (h >= TRACK_A_DAC + 4) && (h < TRACK_B_BACK - 1);
+    p.b_sum   = (h < TRACK_A_DAC + 3) || ((h >= TRACK_B_BACK) && (h < TRACK_END));
+    p.b_ref   = (h >= TRACK_A_DAC + 4) && (h < TRACK_B_BACK - 3);
+    p.b_res_s = (h >= TRACK_A_DAC + 4) && (h < TRACK_END + SLOT_LEN);
+    p.a_in    = (h >= TRACK_INPUT) && (h < TRACK_END - 1);
+    p.track   = (h >= TRACK_INPUT + 1) && (h < TRACK_END);
     p.a_res_f = (h >= TRACK_END);
 
     // slot 10 strobe ends in the next conversion

@@ -22,8 +22,11 @@ module sequencer_model_tb;
 
   // Rising edges from the release of rst_n to the first rise of track: two in
   // the reset synchroniser, the 32 clocks of the wait, the conversion boundary
-  // and track's own edge.
-  localparam int WAIT_RISES = 36;
+  // and the eleven of track's start, where set B is set against set A's Cs.
+  localparam int WAIT_RISES = 46;
+
+  // clock edges from a conversion boundary to the rise of track
+  localparam int TRACK_EDGES = 22;
 
   logic clk = 1'b0, rst_n, slow = 1'b0;
   logic comp_hi, comp_lo;
@@ -156,7 +159,7 @@ module sequencer_model_tb;
       if (strobe_edge == edges) fail("residue switch on the same clock edge as a strobe");
     end
 
-  // Speed changes, only at a boundary, which is two edges before track rises
+  // Speed changes, only at a boundary, which is TRACK_EDGES edges before track rises
 
   int speed_edge = -1;
   bit changed_since_sample = 1'b0;
@@ -170,7 +173,7 @@ module sequencer_model_tb;
 
   always @(posedge track)
     if (speed_edge >= 0) begin
-      if (edges != speed_edge + 2) fail("bias_slow changed away from a conversion boundary");
+      if (edges != speed_edge + TRACK_EDGES) fail("bias_slow changed away from a conversion boundary");
       speed_edge = -1;
     end
 

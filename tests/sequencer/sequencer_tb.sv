@@ -86,7 +86,7 @@ module sequencer_tb;
 
   // the CMFB init must be over, and quiet, when set A samples the input
   always @(negedge a_ref)
-    if (checking && rst_n && cm_init) fail("CMFB init still running at the input sampling");
+    if (checking && rst_n && a_in && cm_init) fail("CMFB init still running at the input sampling");
 
   // break before make on every plate
   always @* begin

@@ -49,8 +49,8 @@ clock edge when h is even and on a falling one when h is odd. At 25 MHz a half-c
 
 | Event | Half-clock of the conversion | At 25 MHz |
 |---|---|---|
-| input switches close, tracking starts | 1 | 20 ns |
-| track rises | 2 | 40 ns |
+| input switches close, tracking starts | 21 | 420 ns |
+| track rises | 22 | 440 ns |
 | valid rises with the previous conversion's code on dout | 2 (rising edge) | 40 ns |
 | valid falls | 4 | 80 ns |
 | sampling instant (set A's summing plates open) | 88 | 1.76 us |

@@ -40,9 +40,17 @@ when the summing plates open, so the two extra half-clocks on the output change
 nothing. The sampling set then tracks the output for 120 ns through about 3 kOhm,
 still more than 40 time constants.
 
-Track runs from half-clock 1 (input switches close) to 89, with set A's summing plates
-opening at 88. Set B stays in the loop through track with its Cs halves on the output
-from half-clock 3. In the hold (slot 1) set A's Cs halves and Cf go to the output at
+Track starts by setting set B's charge. At the end of a conversion set B still closes
+the OTA with the charge of the last residue but one, which can lie beyond the rails
+after an over-range input, and after a reset its Cs halves hold whatever they had when
+rst_n fell. Set A's Cs halves therefore take the d = 0 DAC charge at half-clocks 3
+and 4, set B leaves the summing node at 6, and set A's Cs close the OTA at 7 as in the
+power-up wait. Set B's summing plates sit on vrefn from 7 to 14 with its Cs halves on
+the output, so set B samples outputs at vcm with no difference. Set A leaves the
+summing node at 17 and set B joins it again at 18, as at the hold, with 20 ns of open
+loop in between. Set A then tracks the input from half-clock 21 (input switches close)
+to 89, with its summing plates opening at 88. Set B stays in the loop through the rest
+of track, so the summing node sits at the OTA's virtual ground when set A joins it. In the hold (slot 1) set A's Cs halves and Cf go to the output at
 half-clock 90 and its summing plates join the summing node at 91. Set A's Cf stays on
 the output until the next conversion starts. The track output falls at 90, one half-clock after the input switches
 open, and the multiplexer may switch while it is low. The code of a conversion is added
@@ -72,7 +80,8 @@ difference other than the OTA offset over the loop's feedback factor (wait_diffe
 in the converter deck). Set B leaves vrefn at -5, while that loop still holds, and
 joins the summing node at -4, when set A's Cs leave the output. Set A leaves the
 summing node at -3 and its summing plates return to vrefn at -2. The first conversion
-then starts with set B in the track loop and a known charge on its Cf.
+then starts with set B in the track loop and a known charge on its Cf, and the start
+of track sets its Cs halves as in every conversion.
 
 cm_init is high through the wait and the first conversion's track phase and falls at
 half-clock 84.

@@ -33,8 +33,8 @@ The clock is 25 MHz while the slow pin is low and 3.125 MHz while it is high, an
 | valid | valid rises on the second rising edge after the last strobe of a conversion and stays high for exactly one clock |
 | switch pairs | never both closed: a_in with a_res_s, a_res_f or a DAC switch of set A, a_res_s with a DAC switch of set A, b_res_s with one of set B, a_ref with a_sum, b_ref with b_sum, the p and n switch of each DAC half, a_sum with b_sum, cm_p1 with cm_p2 |
 | strobe spacing | no edge of a_res_s, a_res_f or b_res_s on the same clock edge as an edge of strobe_odd or strobe_even |
-| speed change | bias_slow changes only at a conversion boundary (two clock edges before track rises), the conversion after each change ends with valid low, and later codes are checked as above |
-| power-up wait | track first rises exactly 36 rising edges after rst_n is released between edges (2 in the synchroniser, 32 of wait, the boundary and track's own edge) |
+| speed change | bias_slow changes only at a conversion boundary (22 clock edges before track rises), the conversion after each change ends with valid low, and later codes are checked as above |
+| power-up wait | track first rises exactly 46 rising edges after rst_n is released between edges (2 in the synchroniser, 32 of wait, the boundary and the eleven of the start of track) |
 | reset | under reset a_ref, b_sum and cm_init are high, valid is low and every bootstrapped switch is open |
 | unknowns | every phase, dout, valid, bias_slow and cm_init is known 1 ps after every clock edge and every edge of rst_n, from time 0 on |
 
