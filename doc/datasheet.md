@@ -62,12 +62,21 @@ The latency from the sampling instant to valid is 114 half-clocks (57 clocks, 2.
 25 MHz). dout and valid change on the rising clock edge, so they are read on the next
 rising edge or on the falling edge between.
 
+### Reset and start-up
+
 After rst_n rises, two clocks of synchronisation and a power-up wait of 32 clocks pass
 before the first conversion starts. The wait charges the bootstrap capacitors,
 initialises the CMFB and closes the OTA around set A. The first conversion's code is
 presented with valid high at half-clock 2 of the second conversion, on the 136th rising
 clock edge after rst_n rises (about 5.4 us at 25 MHz and 43.5 us at 3.125 MHz). rst_n may be asserted at any time,
 and every output is at a known level while it is low.
+
+A reset during a conversion drops that conversion's code and starts the macro again
+as at power-up, with the same wait and the same 136 rising edges to the first valid
+code. That code is a normal one, because the start of every track phase sets the
+charge of both capacitor sets afresh, so nothing of the interrupted conversion
+reaches it. For the same reason an input beyond full scale gives code 0 or 1023 and
+leaves the next conversion unaffected.
 
 ### Order of pin changes
 

@@ -100,5 +100,6 @@ half-clock 84 of that conversion.
 | the d_cosim wrapper carries every sequencer output | the 22 phases and dout leave on one 32-bit port and valid and track on a second one | ngspice's Icarus bridge stalls on a port wider than 32 bits (see doc/notes). The converter deck reads the code where valid is high. |
 | set A tracks during the power-up wait | the wait pins the summing node for four clocks and then closes the OTA around set A's Cs, charged at the d = 0 DAC levels | A bootstrap charges only while its phase is low, and an OTA left open loop rails its outputs on its offset (see doc/notes). |
 | the CMFB init runs during the wait and after a speed change | it also runs through the track phase of the first conversion after reset or a speed change, until half-clock 84 | The CMFB init then ends with the OTA long in closed loop (see doc/notes). |
+| set A tracks for the whole of track with set B in the loop | for the first eleven clocks of track set A's Cs close the OTA at the d = 0 charge while set B samples the outputs, and set A tracks from half-clock 21 | Set B otherwise carries the residue of slot 9 into the hold after an over-range input, and the charge it had before a reset into the first conversion after it (see doc/notes). |
 | residue switches open at the strobe edge (s = 10) | they open at s = 11 and close at s = 3 | A bootstrap turning off pulled the residue bus while the comparators integrated (see doc/notes). |
 | no decoupling in the macro | 10 pF of MIM between vdd and vss in adc_core | The strobe and driver edges stiffened the supply node so far that ngspice stopped (see doc/notes). |

@@ -18,7 +18,7 @@ half-clock 3 of the first conversion, that charge moved the outputs to 0.31 V
 difference and pulled both summing nodes to 0.174 V, against 0.424 V after
 power-up. Set A joined those summing nodes at the hold, so the held residue was
 right (0.352 V) but the output common mode in slot 1 was 0.467 V instead of
-0.595 V. The slot 1 decision came out 0 instead of +1, and the residue of slot 2
+0.593 V. The slot 1 decision came out 0 instead of +1, and the residue of slot 2
 was 0.704 V, outside the range that the redundancy can correct. The conversion
 after it started from the railed residue and read +3 LSB, as after an over-range
 input.
