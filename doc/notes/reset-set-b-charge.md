@@ -33,3 +33,9 @@ reset, and valid keeps its timing.
 The same run with the mended sequencer read 812 at power-up and 812, 812 and 812
 after the reset. The summing nodes in the first track after the reset were at
 0.300 V, as in the one after power-up.
+
+Two more resets were run the same way with the mended sequencer, one at half-clock 13
+of a conversion, while set A's Cs close the OTA at the start of track, and one in
+slot 10. The first codes after them were 640 for 128.25 LSB and 261 for -250.75 LSB,
+both exact, and the code after that was 1010 for 499.25 LSB (-1 LSB, the converter's
+gain error at tt).
