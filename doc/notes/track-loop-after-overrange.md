@@ -42,3 +42,10 @@ The same sequence with the mended sequencer read 512, 1023, 512, 512, 0, 512 and
 nodes' own charge from the railed track), set B sampled that, and the summing
 nodes were equal at 0.303 V by half-clock 40. The held residue at the end of
 slot 1 was 0.3 mV after the over-range input as after the in-range one.
+
+A longer sequence (+0.65 V, 0.25 LSB, -0.65 V, 0.25 LSB, then 300.25 LSB with rst_n
+low for two clocks from slot 5 and three more conversions) read 1023, 512, 0, 512,
+812, 812 and 812 at tt, at ss_cold and at ff_hot, all with the mended sequencer and
+the same solver settings. After set A's Cs had closed the OTA, the outputs were
+0.063 V apart at ss_cold and 0.229 V at ff_hot after +0.65 V, both well inside the
+range of the track loop.
