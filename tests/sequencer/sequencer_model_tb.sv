@@ -23,8 +23,11 @@ module sequencer_model_tb;
 
   // Rising edges from the release of rst_n to the first rise of track: two in
   // the reset synchroniser, the 32 clocks of the wait, the conversion boundary
-  // and track's own edge.
-  localparam int WAIT_RISES = 36;
+  // and the eleven of track's start, where set B is set against set A's Cs.
+  localparam int WAIT_RISES = 46;
+
+  // clock edges from a conversion boundary to the rise of track
+  localparam int TRACK_EDGES = 22;
 
   logic clk = 1'b0, rst_n, slow = 1'b0;
   logic comp_hi, comp_lo;
@@ -123,7 +126,9 @@ module sequencer_model_tb;
     if (on(cm_p1) && on(cm_p2))  fail("CMFB refresh phases overlap");
     if (!in_wait) begin
       if (on(b_ref) && on(b_sum)) fail("set B summing plates on vrefn and the summing node");
-      if (on(a_sum) && on(b_sum)) fail("both sets on the summing node");
+      // set A may join while all its signal plates float, which keeps its charge
+      if (on(a_sum) && on(b_sum) && (on(a_in) || on(a_res_s) || on(a_res_f) || any_a_dac))
+        fail("both sets on the summing node");
     end
   endtask
 
@@ -157,7 +162,7 @@ module sequencer_model_tb;
       if (strobe_edge == edges) fail("residue switch on the same clock edge as a strobe");
     end
 
-  // Speed changes, only at a boundary, which is two edges before track rises
+  // Speed changes, only at a boundary, which is TRACK_EDGES edges before track rises
 
   int speed_edge = -1;
   bit changed_since_sample = 1'b0;
@@ -171,7 +176,7 @@ module sequencer_model_tb;
 
   always @(posedge track)
     if (speed_edge >= 0) begin
-      if (edges != speed_edge + 2) fail("bias_slow changed away from a conversion boundary");
+      if (edges != speed_edge + TRACK_EDGES) fail("bias_slow changed away from a conversion boundary");
       speed_edge = -1;
     end
 

@@ -86,7 +86,7 @@ module sequencer_tb;
 
   // the CMFB init must be over, and quiet, when set A samples the input
   always @(negedge a_ref)
-    if (checking && rst_n && cm_init) fail("CMFB init still running at the input sampling");
+    if (checking && rst_n && a_in && cm_init) fail("CMFB init still running at the input sampling");
 
   // break before make on every plate
   always @* begin
@@ -98,7 +98,10 @@ module sequencer_tb;
       if (b_res_s && (b_d1p || b_d1n || b_d2p || b_d2n)) fail("set B Cs on the output and the DAC");
       if ((a_d1p && a_d1n) || (a_d2p && a_d2n) || (b_d1p && b_d1n) || (b_d2p && b_d2n))
         fail("a DAC half on both references");
-      if (a_sum && b_sum && !track) fail("both sets on the summing node outside track");
+      // Set A may join set B on the summing node while its signal plates float,
+      // which keeps the charge on its capacitors, as at half-clock 5 of track.
+      if (a_sum && b_sum && !track && (a_in || a_res_s || a_res_f || a_d1p || a_d1n || a_d2p || a_d2n))
+        fail("both sets on the summing node outside track");
       if (cm_p1 && cm_p2) fail("CMFB refresh phases overlap");
     end
   end

@@ -40,16 +40,24 @@ when the summing plates open, so the two extra half-clocks on the output change
 nothing. The sampling set then tracks the output for 120 ns through about 3 kOhm,
 still more than 40 time constants.
 
-Track runs from half-clock 1 (input switches close) to 89, with set A's summing plates
-opening at 88. Set B stays in the loop until 88 with its Cs halves on the output
-from half-clock 3, and its summing plates go to vrefn at 89. Set A's summing plates
-join the summing node at 89, its Cf goes to the output at 90 and its Cs halves at 92.
-The output still holds set B's last residue when the hold starts, so set A's signal
-plates step by up to 0.9 V (differential) onto it. With Cf alone the step on the
-summing node is half as large, and by 92 the loop has brought the output close to the
-input, so the Cs halves barely move it. The summing node then stays above ground,
-where the off NMOS switches on it leak too little to matter (see the design note
-"Summing node below ground at the hold start"). Set A's Cf stays on the output until the next conversion starts. The track output falls at 90, one half-clock after the input switches
+Track starts by setting set B's charge. At the end of a conversion set B still closes
+the OTA with the charge of the last residue but one, which can lie beyond the rails
+after an over-range input, and after a reset its Cs halves hold whatever they had when
+rst_n fell. Set A's Cs halves therefore take the d = 0 DAC charge at half-clocks 3
+and 4, set B leaves the summing node at 6, and set A's Cs close the OTA at 7 as in the
+power-up wait. Set B's summing plates sit on vrefn from 7 to 14 with its Cs halves on
+the output, so set B samples outputs at vcm with no difference. Set A leaves the
+summing node at 17 and set B joins it again at 18, with 20 ns of open loop in between.
+Set A then tracks the input from half-clock 21 (input switches close) to 89, with its
+summing plates opening at 88. Set B stays in the loop until 88, and its summing plates
+go to vrefn at 89. Set A's summing plates join the summing node at 89, its Cf goes to
+the output at 90 and its Cs halves at 92. The output still holds set B's last residue
+when the hold starts, so set A's signal plates step by up to 0.9 V (differential) onto
+it. With Cf alone the step on the summing node is half as large, and by 92 the loop has
+brought the output close to the input, so the Cs halves barely move it. The summing
+node then stays above ground, where the off NMOS switches on it leak too little to
+matter (see the design note "Summing node below ground at the hold start"). Set A's Cf
+stays on the output until the next conversion starts. The track output falls at 90, one half-clock after the input switches
 open, and the multiplexer may switch while it is low. The code of a conversion is added
 from its ten decisions at half-clock 2 of the next conversion, when valid is high for
 one clock:
@@ -77,7 +85,8 @@ difference other than the OTA offset over the loop's feedback factor (wait_diffe
 in the converter deck). Set B leaves vrefn at -5, while that loop still holds, and
 joins the summing node at -4, when set A's Cs leave the output. Set A leaves the
 summing node at -3 and its summing plates return to vrefn at -2. The first conversion
-then starts with set B in the track loop and a known charge on its Cf.
+then starts with set B in the track loop and a known charge on its Cf, and the start
+of track sets its Cs halves as in every conversion.
 
 cm_init is high through the wait and the first conversion's track phase and falls at
 half-clock 84.
@@ -96,5 +105,6 @@ half-clock 84 of that conversion.
 | the converter benches run the sequencer's RTL in d_cosim | they run a Yosys gate netlist of rtl/sequencer.sv as XSPICE gates and flip-flops, and the Icarus testbenches run the RTL | d_cosim cannot take back a step that ngspice rejects, which stopped the converter decks at random (see doc/notes). The converter decks read every code where valid is high. |
 | set A tracks during the power-up wait | the wait pins the summing node for four clocks and then closes the OTA around set A's Cs, charged at the d = 0 DAC levels | A bootstrap charges only while its phase is low, and an OTA left open loop rails its outputs on its offset (see doc/notes). |
 | the CMFB init runs during the wait and after a speed change | it also runs through the track phase of the first conversion after reset or a speed change, until half-clock 84 | The CMFB init then ends with the OTA long in closed loop (see doc/notes). |
+| set A tracks for the whole of track with set B in the loop | for the first eleven clocks of track set A's Cs close the OTA at the d = 0 charge while set B samples the outputs, and set A tracks from half-clock 21 | Set B otherwise carries the residue of slot 9 into the hold after an over-range input, and the charge it had before a reset into the first conversion after it (see doc/notes). |
 | residue switches open at the strobe edge (s = 10) | they open at s = 11 and close at s = 3 | A bootstrap turning off pulled the residue bus while the comparators integrated (see doc/notes). |
 | no decoupling in the macro | 10 pF of MIM between vdd and vss in adc_core | The strobe and driver edges stiffened the supply node so far that ngspice stopped (see doc/notes). |
