@@ -1,8 +1,7 @@
 # Solver settings of the converter decks
 
 The converter, converter_mux, converter_sequence, converter_sine and startup decks
-share benches/include/converter_tran.sp and converter_run.sp: reltol=1e-4 (the
-project's default), a step bound of 4 ns at the fast speed and 16 ns at the slow
+share benches/include/converter_tran.sp and converter_run.sp: reltol=5e-5, a step bound of 4 ns at the fast speed and 16 ns at the slow
 one, and trtol 7. They used to run at reltol=1e-5 with a 0.25 ns bound, which was
 chosen to make the co-simulation stops rarer (see the note on the converter
 stops). With the sequencer as XSPICE gates that reason is gone, and the deck's
@@ -37,3 +36,29 @@ The row holds it at 0 mV or more, and its worst figure so far was 35.5 mV (ss_co
 the old settings), so that difference cannot change its verdict. It is still a
 less exact figure, and a run at trtol 1 with a 0.25 ns bound is the one to trust
 for the peak itself.
+
+## The stops that remained, and reltol=5e-5
+
+With the sequencer as XSPICE gates, one signoff run of every converter bench at
+every corner (25 runs at reltol=1e-4, trtol 7, 4 ns and 16 ns bounds, outside CI)
+stopped twice with "timestep too small ... cause unrecorded": converter at tt,
+inputs = 1, at 12.904 us, and converter_sequence at ff_hot at 9.344 us. Both stops
+fall about 4 ns after the clock edge that raises the strobe at s = 10 (slot 7 of
+the third conversion, and slot 9 of the second), while the comparators regenerate
+and their outputs switch. That is a different place from the co-simulation stops,
+and we have not found its cause. The same runs from copies of their run folders
+finished both at reltol=5e-5 and at trtol 1, with the same codes:
+
+| Run | Setting | Codes | Other figures | Time |
+|---|---|---|---|---|
+| converter, tt, inputs = 1 | reltol=1e-4, trtol 7 | stopped at 12.904 us | | |
+| same | reltol=5e-5, trtol 7 | 13, 261, 383, 512 | common mode 3.091 mV, oxide margin 56.3 mV, 34 685 points | 248 s |
+| same | reltol=1e-4, trtol 1 | 13, 261, 383, 512 | common mode 3.085 mV, oxide margin 54.2 mV, 45 097 points | 318 s |
+| converter_sequence, ff_hot | reltol=1e-4, trtol 7 | stopped at 9.344 us | | |
+| same | reltol=5e-5, trtol 7 | 1023, 512, 0, 512, 812, 812 | 46 521 points | 331 s |
+| same | reltol=1e-4, trtol 1 | 1023, 512, 0, 512, 812, 812 | 59 899 points | 424 s |
+
+The decks now run at reltol=5e-5, the cheaper of the two. This moves the stop
+rather than curing it, as tighter settings did before the co-simulation was
+replaced, so a converter run can still stop. A stop voids its run and fails its
+row, so it cannot pass unseen.
