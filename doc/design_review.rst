@@ -3,7 +3,8 @@ Design review
 
 Each case below is a failing case found in the plan before circuit design (rows 1 to 13)
 or in a second reading of the plan against the specification (row 14), and the review of
-the first transistor build below, in our words,
+the first transistor build below, and the review of the drawn core, the model and the
+datasheet (rows 24 to 31, row 27 being the converter rows' own sequences), in our words,
 with what was done about it and what shows it now. Severity S is serious, M minor. The
 tests named here run in CI: the signoff benches (schematic blocks, and the OTA, CMFB and
 capacitor array from their extracted layouts), the Icarus testbench and the Python tests.
@@ -220,3 +221,79 @@ simulation or by reading the RTL and decks. The row numbers continue those above
        carries 10 pF of MIM decoupling (see the note on the supply node).
      - converter rows at every corner on the second conversion; threshold_core at every
        corner.
+   * - 24
+     - The hold started with set A's summing plates floating for a half-clock while
+       its signal plates moved onto the output, and the slow speed at ff_hot read
+       -4 LSB at 499.25 LSB.
+     - S
+     - The floating plate followed the step below ground, where the off summing-plate
+       NMOS leak tens of nA at 85 C, and the leak grows with the step, so it was a gain
+       loss at the top of the range (see the note on the summing node below ground at
+       the hold start). Set B now leaves at 88, set A's summing plates join at 89, its
+       Cf reaches the output at 90 and its Cs halves at 92.
+     - Icarus testbench: no signal-plate switch closes while its set's summing plates
+       float. converter_slow_corners at every corner.
+   * - 25
+     - A conversion after an over-range one remembered it (+6 and -6 LSB at tt).
+     - S
+     - Set B closed the OTA through track with the charge of a residue beyond the rails,
+       so the summing nodes carried a difference into the hold (see the note on the
+       track loop after an over-range input). Every track now starts as the power-up
+       wait does: set A's Cs with the d = 0 charge close the OTA and set B samples the
+       outputs at vcm before set A tracks the input from half-clock 21.
+     - Project rows converter_sequence_typical and converter_sequence_corners.
+   * - 26
+     - After rst_n was pulsed during a conversion, the first valid code was 45 LSB off.
+     - S
+     - Set B's Cs kept the charge of the cut conversion through the wait. The track
+       start above sets it, so the core restarts as at power-up and the first valid code
+       comes on the 136th rising clock edge after rst_n rises (doc/datasheet.md).
+     - converter_sequence: every code given with valid high after a reset in slot 5.
+       Both Icarus testbenches keep their reset checks.
+   * - 27
+     - The converter rows judged one conversion a run after a power-up, so no
+       judged conversion followed a different input.
+     - S
+     - The converter deck takes the locked sequences (inputs = 1 to 4) and judges
+       every conversion but the first, and a continuous sine is converted at tt.
+     - The locked converter rows. Project row converter_sine (12 conversions at tt).
+   * - 28
+     - The converter decks stopped with "timestep too small" a few ns after the first
+       edge of a slot, even at reltol=1e-5 with a 0.25 ns bound, so any change could
+       fail a CI run.
+     - S
+     - The cause was the co-simulated sequencer. d_cosim cannot take back a step, so
+       when ngspice rejected a step that carried a sequencer event, Icarus had already
+       run past it and d_cosim's recovery forced a step below ngspice's minimum (see the
+       note on the converter stops). The converter benches now simulate the sequencer
+       as XSPICE gates and flip-flops synthesised from rtl/sequencer.sv by Yosys, which
+       ngspice restores on every backup. Two stops remained in 25 runs, a few ns
+       after a strobe edge while the comparators regenerate. Their cause is not found,
+       and the decks run at reltol=5e-5 with trtol 7, which finished both (see the note
+       on the converter's solver settings).
+     - Every converter run in CI: a stop voids its run and fails its row.
+       converter_sequence at every corner and converter_sine at tt run 7 and 13
+       conversions. tests/test_xspice_netlist.py checks the netlist converter.
+   * - 29
+     - ota_cm_ac judged the OTA's first-stage common-mode loop on a hand copy of the OTA
+       with lumped wiring, and read its margin modulo 360 degrees.
+     - M
+     - The bench holds the OTA by name, so the extracted OTA runs, and fits the
+       closed-loop poles of four responses. The least damped pole sets the margin, and
+       an unstable pole gives a negative one.
+     - ota_cm_phase_margin at every corner and speed. tests/test_poles.py.
+   * - 30
+     - The model's hold gain came from two points with different histories, and the
+       model had no large-signal gain loss.
+     - M
+     - The hold gain is the slope of three inputs (+0.55, -0.55 and 0 V), each after the
+       same point, and a DC sweep of the amplify adds a cubic and fifth-order term. The
+       agreement row also takes set B's residues at +-0.5 V (see the note on the
+       history of a held input).
+     - model_gain_agreement at every corner.
+   * - 31
+     - CI took 64 to 66 minutes on 8 cores, about 450 CPU-minutes.
+     - S
+     - Sequences in place of one input a run, the solver settings above, and shorter
+       benches with their records (see the note on the shorter benches).
+     - The 2-core CI run named in the README.
