@@ -47,7 +47,7 @@ def converter(folder):
 
 
 def converter_sequence(folder):
-    """Over-range inputs, a reset and a sine: every code given with valid high is
+    """Over-range inputs and a reset: every code given with valid high is
     judged, an over-range one against the end code. conversions is the least
     number of codes the run must give."""
     found, timing = conversions_module.read(folder)

@@ -22,6 +22,13 @@ redundant digits into the code.
 
 ## Results
 
+The last whole CI run, of commit 6b0cba2 on 2 cores (`taskset -c 0,1 bash .ci/run`,
+clean clone, empty HOME), took 103 minutes and ended SIGNOFF FAIL for the models
+configuration: converter_sequence and converter_sine stopped at tt with "timestep too
+small" (signoff/pending, converter_stop_cause). ota, cmfb and mdac_caps ended SIGNOFF
+PASS. The table below still gives the figures of the earlier run it names, except where
+a row says otherwise.
+
 All figures below come from one run: the whole CI run of commit 7ff308a in a fresh
 clone with ../shared beside it, CI=true and an empty HOME (`bash .ci/run`). Every
 configuration ended SIGNOFF PASS. In the
@@ -87,8 +94,8 @@ doc/datasheet.md gives the figures as a chip integrator reads them, with min, ty
 | code error with a multiplexer step after track (project) | within 4 LSB | 1 LSB | ff_hot, -499.75 LSB | extracted core | met |
 
 Power counts every bench source (supply, both references, the bias current and both
-inputs) over the second conversion. The sequencer's own power is not in it, since it
-runs in d_cosim. The flow puts it at 160.1 uW at 25 MHz (typical corner, from a VCD of
+inputs) over each judged conversion. The sequencer's own power is not in it, since it
+runs as XSPICE digital models. The flow puts it at 160.1 uW at 25 MHz (typical corner, from a VCD of
 the RTL testbench), almost all of it clocked, which brings the macro to 285 uW at
 250 kS/s. That is five times the 30 uW that the plan assumed, and it is dominated by 83
 flops that see both clock edges and their clock tree.
@@ -101,18 +108,15 @@ Phase margins of at least 60 degrees are reached in the amplify configuration
 (71.3 degrees) but not in the hold configuration at ff_hot and the slow speed, which
 has 58.4 degrees, 1.6 degrees short of the aim and 3.4 degrees above the
 specification's 55. Residue settling of at most 0.3 mV is reached (0.041 mV at worst on
-the extracted array in signoff/mdac_caps.toml). The thinnest rows are the slow-speed code
-error at ff_hot (-4 LSB at 499.25 LSB against 4), the CMFB start-up loop
+the extracted array in signoff/mdac_caps.toml). The thinnest rows are the CMFB start-up loop
 (49.1 degrees at ff_hot, slow, against 45), the output common mode at the end of the
-first conversion (16.2 mV against 20) and the in-core comparator threshold (18.6 mV
-at ff_hot against 25). The slow-speed code error at ff_hot is the same code with the
-step bounded at 0.5 ns as at 2 ns (below), so it is not a solver effect. The model's
-MDAC runs at ff_hot show it before the first amplify. With every held input after the
-same preceding slot, the +0.55 V input is held 4.2 mV low at the slow speed and the
--0.55 V input only 0.3 mV high, so the loss falls on the top of the range. The next held
-input also moves by 4.3 mV between a preceding residue of +0.5 V and one of -0.5 V. We
-expect leakage over the eight times longer track and hold at 85 C that depends on the
-plates' levels, but no run has found its path (doc/notes/model-hold-gain-history.md).
+first conversion and the in-core comparator threshold (18.6 mV at ff_hot against 25).
+The slow-speed code error at ff_hot, -4 LSB in the last build, came from set A's
+summing plates floating at the hold start: they were pulled below ground, where the off
+summing-plate switches leak at 85 C, more on the high side of the input, so the loss
+was a gain error at the top of the range (doc/notes/hold-start-summing-leak.md). The
+hold now starts with the summing plates on the summing node, and ff_hot reads 1010 at
+499.25 LSB (-1 LSB) at both speeds.
 
 ### Drawn blocks
 
