@@ -23,7 +23,8 @@ module sequencer_model_tb;
 
   // Rising edges from the release of rst_n to the first rise of track: two in
   // the reset synchroniser, the 32 clocks of the wait, the conversion boundary
-  // and the eleven of track's start, where set B is set against set A's Cs.
+  // the ten rising edges of track's start, where set B is set against set A's
+  // Cs, and track's own edge.
   localparam int WAIT_RISES = 46;
 
   // clock edges from a conversion boundary to the rise of track
