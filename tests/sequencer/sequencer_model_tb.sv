@@ -22,7 +22,7 @@ module sequencer_model_tb;
   localparam int      SPREAD_LSB    = 8;
 
   // Rising edges from the release of rst_n to the first rise of track: two in
-  // the reset synchroniser, the 32 clocks of the wait, the conversion boundary
+  // the reset synchroniser, the 32 clocks of the wait, the conversion boundary,
   // the ten rising edges of track's start, where set B is set against set A's
   // Cs, and track's own edge.
   localparam int WAIT_RISES = 46;
