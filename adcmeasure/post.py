@@ -72,6 +72,19 @@ def mdac_settle(folder):
     print(f"gain_160ns = {settling.interstage_gain(r['v0_a'], r['v1_a_short'], r['v0_b'], r['v1_b_short']):.6f}")
 
 
+def mdac_gain(folder):
+    """caps.txt: Cs and Cf of each set and side in farads, as benches/model/caps.sp
+    writes them. Prints the error of each interstage gain (Cs + Cf)/Cf against 2, in
+    percent, set A p and n side, then set B."""
+    names = [f"{kind}_{group}_{side}" for group in ("a", "b") for side in ("p", "n")
+             for kind in ("cs", "cf")]
+    caps = records.read_pairs(os.path.join(folder, "caps.txt"), names)
+    for group in ("a", "b"):
+        for side in ("p", "n"):
+            cs, cf = caps[f"cs_{group}_{side}"], caps[f"cf_{group}_{side}"]
+            print(f"gain_error_pct = {settling.gain_error_pct(cs, cf):.4f}")
+
+
 def threshold_core(folder):
     """decisions.txt: a row a held residue, with its kind (+1 near +Vref/4, -1 near
     -Vref/4), the differential residue before the strobe, both comparator outputs
@@ -105,6 +118,7 @@ def ota_cm_ac(folder):
 
 STEPS = {"sampler": sampler, "ota_cm_ac": ota_cm_ac, "converter": converter,
          "converter_sequence": converter_sequence, "mdac_settle": mdac_settle,
+         "mdac_gain": mdac_gain,
          "threshold_core": threshold_core}
 
 

@@ -30,3 +30,10 @@ def interstage_gain(v_in_a, v_out_a, v_in_b, v_out_b):
     if v_in_a == v_in_b:
         raise ValueError("two equal inputs give no gain")
     return (v_out_b - v_out_a) / (v_in_b - v_in_a)
+
+
+def gain_error_pct(cs, cf):
+    """Error of the flip-around gain (Cs + Cf)/Cf against 2, in percent."""
+    if not (cs > 0 and cf > 0):
+        raise ValueError(f"capacitances must be positive: Cs {cs}, Cf {cf}")
+    return 100.0 * ((cs + cf) / cf / 2.0 - 1.0)

@@ -79,3 +79,41 @@ def test_mdac_settle_missing_residue_fails(tmp_path, monkeypatch, capsys):
     residues_file(tmp_path, {"v0_a": 0.16, "v1_a_short": -0.28, "v1_a_long": -0.28, "v0_b": 0.30})
     status, _ = run_step(monkeypatch, tmp_path, "mdac_settle", capsys)
     assert status == 1
+
+
+def caps_file(folder, values):
+    (folder / "caps.txt").write_text("\n".join(f"{name} {value:.6e}" for name, value in values.items()) + "\n")
+
+
+def nominal_caps():
+    return {f"{kind}_{group}_{side}": 200e-15 for group in "ab" for side in "pn" for kind in ("cs", "cf")}
+
+
+def test_mdac_gain_known_answer_in_array_order(tmp_path, monkeypatch, capsys):
+    caps = nominal_caps()
+    caps["cs_a_p"] = 210e-15   # gain 2.05: +2.5 %
+    caps["cf_b_n"] = 210e-15   # gain 1.952: -2.381 %
+    caps_file(tmp_path, caps)
+    status, captured = run_step(monkeypatch, tmp_path, "mdac_gain", capsys)
+    assert status == 0
+    values = [float(line.split(" = ")[1]) for line in captured.out.splitlines()]
+    assert values == pytest.approx([2.5, 0.0, 0.0, -2.381], abs=1e-3)
+
+
+def test_mdac_gain_missing_capacitor_fails(tmp_path, monkeypatch, capsys):
+    caps = nominal_caps()
+    del caps["cf_a_n"]
+    caps_file(tmp_path, caps)
+    status, _ = run_step(monkeypatch, tmp_path, "mdac_gain", capsys)
+    assert status == 1
+
+
+def test_mdac_gain_garbled_or_zero_capacitor_fails(tmp_path, monkeypatch, capsys):
+    caps_file(tmp_path, nominal_caps())
+    with open(tmp_path / "caps.txt", "a") as handle:
+        handle.write("cs_b_p nan-ish\n")
+    assert run_step(monkeypatch, tmp_path, "mdac_gain", capsys)[0] == 1
+    caps = nominal_caps()
+    caps["cf_b_p"] = 0.0
+    caps_file(tmp_path, caps)
+    assert run_step(monkeypatch, tmp_path, "mdac_gain", capsys)[0] == 1
