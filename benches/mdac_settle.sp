@@ -4,10 +4,13 @@ mdac_settle: residue settling in a 160 ns amplify, and the static interstage gai
 .param hc=20n
 
 * half-clock grid of the sequencer: 32 clocks of wait, then track, the hold slot and
-* one amplify slot of set B with d = +1, stretched to 1 us.
-.param c0={64*hc}
+* one amplify slot of set B with d = +1, stretched to 1 us. The run ends with the last
+* reading.
+.param e=1n
+.include benches/include/start_phases.sp
 .param t_hold_end={c0 + 99*hc}
-.csparam t_hold_end={t_hold_end} t_amp_short={c0 + 110*hc} t_amp_long={c0 + 110*hc + 840n}
+.param t_amp_long={c0 + 110*hc + stretch}
+.csparam t_hold_end={t_hold_end} t_amp_short={c0 + 110*hc} t_amp_long={t_amp_long}
 
 .include circuits/adc_core.sp
 .include circuits/bias.sp
@@ -36,29 +39,19 @@ Rinp vinp_source vinp 1k
 Vinn vinn_source 0 pwl(0 0 {t_ramp} {0.6 - vin_diff/2})
 Rinn vinn_source vinn 1k
 
-* phases as the sequencer gives them, 1 ns edges through 100 Ohm, with the power-up
-* wait that closes set A's Cs around the OTA after its first four clocks
-.param e=1n
-Va_in pa_in 0 pwl(0 0 {c0+hc} 0 {c0+hc+e} {vdd} {c0+89*hc} {vdd} {c0+89*hc+e} 0)
-Va_ref pa_ref 0 pwl(0 0 {t_ramp} {vdd} {c0-56*hc} {vdd} {c0-56*hc+e} 0 {c0-2*hc} 0 {c0-2*hc+e} {vdd}
-+ {c0+88*hc} {vdd} {c0+88*hc+e} 0
-+ {c0+102*hc} 0 {c0+102*hc+e} {vdd} {c0+110*hc+stretch} {vdd} {c0+110*hc+stretch+e} 0)
-Va_sum pa_sum 0 pwl(0 0 {c0-55*hc} 0 {c0-55*hc+e} {vdd} {c0-3*hc} {vdd} {c0-3*hc+e} 0
-+ {c0+89*hc} 0 {c0+89*hc+e} {vdd} {c0+101*hc} {vdd} {c0+101*hc+e} 0)
-Va_res_s pa_res_s 0 pwl(0 0 {c0-54*hc} 0 {c0-54*hc+e} {vdd} {c0-4*hc} {vdd} {c0-4*hc+e} 0
-+ {c0+92*hc} 0 {c0+92*hc+e} {vdd} {c0+112*hc+stretch} {vdd} {c0+112*hc+stretch+e} 0)
+* phases as the sequencer gives them, 1 ns edges through 100 Ohm: the shared wait and
+* track start, and in series the edges of the hold and set B's amplify
+Va_in pa_in a_in_start pwl(0 0 {c0+89*hc} 0 {c0+89*hc+e} {-vdd})
+Va_ref pa_ref a_ref_start pwl(0 0 {c0+88*hc} 0 {c0+88*hc+e} {-vdd} {c0+102*hc} {-vdd} {c0+102*hc+e} 0
++ {t_amp_long} 0 {t_amp_long+e} {-vdd})
+Va_sum pa_sum a_sum_start pwl(0 0 {c0+89*hc} 0 {c0+89*hc+e} {vdd} {c0+101*hc} {vdd} {c0+101*hc+e} 0)
+Va_res_s pa_res_s a_res_s_start pwl(0 0 {c0+92*hc} 0 {c0+92*hc+e} {vdd})
 Va_res_f pa_res_f 0 pwl(0 0 {c0+90*hc} 0 {c0+90*hc+e} {vdd})
-Va_dac pa_dac 0 pwl(0 0 {t_ramp} {vdd} {c0-55*hc} {vdd} {c0-55*hc+e} 0)
-Vb_sum pb_sum 0 pwl(0 0 {t_ramp} {vdd} {c0-56*hc} {vdd} {c0-56*hc+e} 0 {c0-4*hc} 0 {c0-4*hc+e} {vdd}
-+ {c0+88*hc} {vdd} {c0+88*hc+e} 0 {c0+102*hc} 0 {c0+102*hc+e} {vdd})
-Vb_ref pb_ref 0 pwl(0 0 {t_ramp} {vdd} {c0-5*hc} {vdd} {c0-5*hc+e} 0
-+ {c0+89*hc} 0 {c0+89*hc+e} {vdd} {c0+99*hc} {vdd} {c0+99*hc+e} 0)
-Vb_res_s pb_res_s 0 pwl(0 0 {c0+3*hc} 0 {c0+3*hc+e} {vdd} {c0+101*hc} {vdd} {c0+101*hc+e} 0)
+Vb_sum pb_sum b_sum_start pwl(0 0 {c0+88*hc} 0 {c0+88*hc+e} {-vdd} {c0+102*hc} {-vdd} {c0+102*hc+e} 0)
+Vb_ref pb_ref b_ref_start pwl(0 0 {c0+89*hc} 0 {c0+89*hc+e} {vdd} {c0+99*hc} {vdd} {c0+99*hc+e} 0)
+Vb_res_s pb_res_s b_res_s_start pwl(0 0 {c0+101*hc} 0 {c0+101*hc+e} {-vdd})
 Vb_dac pb_dac 0 pwl(0 0 {c0+102*hc} 0 {c0+102*hc+e} {vdd})
 Vstrobe_odd pstrobe_odd 0 pwl(0 0 {c0+100*hc} 0 {c0+100*hc+e} {vdd} {c0+102*hc} {vdd} {c0+102*hc+e} 0)
-Vstrobe_even pstrobe_even 0 pwl(0 0 {c0+111*hc+stretch} 0 {c0+111*hc+stretch+e} {vdd})
-Vcm_p1 pcm_p1 0 pwl(0 0 {t_ramp} {vdd})
-Vcm_init pcm_init 0 pwl(0 0 {t_ramp} {vdd} {c0+84*hc} {vdd} {c0+84*hc+e} 0)
 Ra_in pa_in s_a_in 100
 Ra_ref pa_ref s_a_ref 100
 Ra_sum pa_sum s_a_sum 100
@@ -70,23 +63,22 @@ Rb_res_s pb_res_s s_b_res_s 100
 Rb_d1p pb_dac s_b_d1p 100
 Rb_d2p pb_dac s_b_d2p 100
 Rstrobe_odd pstrobe_odd s_strobe_odd 100
-Rstrobe_even pstrobe_even s_strobe_even 100
-Rcm_p1 pcm_p1 s_cm_p1 100
-Rcm_init pcm_init s_cm_init 100
-Ra_d1p pa_dac s_a_d1p 100
-Ra_d2n pa_dac s_a_d2n 100
+Rcm_p1 cm_p1_start s_cm_p1 100
+Rcm_init cm_init_start s_cm_init 100
+Ra_d1p a_dac_start s_a_d1p 100
+Ra_d2n a_dac_start s_a_d2n 100
 
 * comparators load the residue and strobe as in a conversion; their outputs go to
 * the sequencer's input capacitance, which adc_core already carries as wire load
 Xcore vdd 0 vinp vinn vrefp vrefn ibias
 + s_a_in s_a_res_s s_a_res_f s_a_sum s_a_ref s_a_d1p 0 0
 + s_a_d2n s_b_res_s s_b_sum s_b_ref s_b_d1p 0 s_b_d2p 0
-+ s_strobe_odd s_strobe_even s_cm_p1 0 s_cm_init 0
++ s_strobe_odd 0 s_cm_p1 0 s_cm_init 0
 + comp_hi comp_lo
 + adc_core
 
 .save v(xcore.outp) v(xcore.outn)
-.tran 1n {c0 + 120*hc + 840n} uic
+.tran 1n {t_amp_long + e} uic
 
 .control
 * No edge moves before the 160 ns point when the amplify is stretched, so one run

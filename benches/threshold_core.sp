@@ -4,14 +4,14 @@ comparator thresholds inside the core, on held residues stepped around +Vref/4 a
 .param cycle={22*hc}
 .param cycles=26
 
-* Power-up as the sequencer gives it: the wait with the summing node pinned, the
-* wait with set A's Cs closed around the OTA, and a first track of 80 half-clocks
-* with the CMFB init. Then 26 short cycles, each a 10 half-clock track and the
-* hold slot with its strobe at s = 10, and the residue-bus switches placed as the
-* sequencer places them around the strobe.
-.param t_loop=400n
-.param t_first={t_loop + 40*hc}
-.param t_cycles={t_first + 80*hc}
+* Power-up and the first track as the sequencer gives them. Then 26 short cycles, each
+* the last ten half-clocks of track (80 to 89) and the hold slot with its strobe at
+* s = 10, joined by one half-clock (101) in which set A leaves the output. The cycles
+* leave out the start of track and slots 2 to 10, which would make them nine times as long.
+* So set B keeps the charge of the hold it sampled, which is harmless for residues this
+* far inside the range, and the CMFB gets one short refresh in each hold slot.
+.include benches/include/start_phases.sp
+.param t_cycles={c0 + 80*hc}
 .param t_stop={t_cycles + cycles*cycle + hc}
 .csparam hc={hc} cycle={cycle} cycles={cycles} t_cycles={t_cycles} vdd_value={vdd}
 
@@ -30,30 +30,18 @@ Vstep_n step_n cm_source pulse(0.075 -0.075 {t_cycles - 10*hc} {e} {e} {cycle - 
 Vramp_n vinn_source step_n pwl(0 0 {t_cycles} {sweep/4} {t_stop} {sweep/4 - sweep/2*(t_stop - t_cycles)/(24*cycle)})
 Rinn vinn_source vinn 1k
 
-* Phases. Each is its power-up part plus a pulse train for the cycles, two sources
-* in series that hand over with opposite edges at the same instant.
-Va_ref_up a_ref_m 0 pwl(0 0 {t_ramp} {vdd} {t_loop} {vdd} {t_loop+e} 0 {t_first-2*hc} 0 {t_first-2*hc+e} {vdd}
-+ {t_cycles} {vdd} {t_cycles+e} 0)
-Va_ref a_ref_s a_ref_m pulse(0 {vdd} {t_cycles} {e} {e} {8*hc-e} {cycle})
-Va_in_up a_in_m 0 pwl(0 0 {t_first+hc} 0 {t_first+hc+e} {vdd} {t_cycles+hc} {vdd} {t_cycles+hc+e} 0)
-Va_in a_in_s a_in_m pulse(0 {vdd} {t_cycles+hc} {e} {e} {8*hc-e} {cycle})
-Vb_sum_up b_sum_m 0 pwl(0 0 {t_ramp} {vdd} {t_loop} {vdd} {t_loop+e} 0 {t_first-4*hc} 0 {t_first-4*hc+e} {vdd}
-+ {t_cycles} {vdd} {t_cycles+e} 0)
-Vb_sum b_sum_s b_sum_m pulse(0 {vdd} {t_cycles} {e} {e} {10*hc-e} {cycle})
-Vb_res_s_up b_res_s_m 0 pwl(0 0 {t_first+3*hc} 0 {t_first+3*hc+e} {vdd} {t_cycles+3*hc} {vdd} {t_cycles+3*hc+e} 0)
-Vb_res_s b_res_s_s b_res_s_m pulse(0 {vdd} {t_cycles+3*hc} {e} {e} {18*hc-e} {cycle})
-Va_res_s_up a_res_s_m 0 pwl(0 0 {t_loop+2*hc} 0 {t_loop+2*hc+e} {vdd} {t_first-4*hc} {vdd} {t_first-4*hc+e} 0)
-Va_res_s a_res_s_s a_res_s_m pulse(0 {vdd} {t_cycles+10*hc} {e} {e} {11*hc-e} {cycle})
+* Phases. Each is its wait and track start from the shared table plus, in series, a
+* pulse train for the cycles.
+Va_ref a_ref_s a_ref_start pulse(0 {-vdd} {t_cycles+8*hc} {e} {e} {14*hc-e} {cycle})
+Va_in a_in_s a_in_start pulse(0 {-vdd} {t_cycles+9*hc} {e} {e} {14*hc-e} {cycle})
+Vb_sum b_sum_s b_sum_start pulse(0 {-vdd} {t_cycles+8*hc} {e} {e} {14*hc-e} {cycle})
+Vb_res_s b_res_s_s b_res_s_start pulse(0 {-vdd} {t_cycles+21*hc} {e} {e} {4*hc-e} {cycle})
+Va_res_s a_res_s_s a_res_s_start pulse(0 {vdd} {t_cycles+12*hc} {e} {e} {9*hc-e} {cycle})
 Va_res_f a_res_f_s 0 pulse(0 {vdd} {t_cycles+10*hc} {e} {e} {11*hc-e} {cycle})
-Va_sum_up a_sum_m 0 pwl(0 0 {t_loop+3*hc} 0 {t_loop+3*hc+e} {vdd} {t_first-3*hc} {vdd} {t_first-3*hc+e} 0)
-Va_sum a_sum_s a_sum_m pulse(0 {vdd} {t_cycles+11*hc} {e} {e} {10*hc-e} {cycle})
-Vb_ref_up b_ref_m 0 pwl(0 0 {t_ramp} {vdd} {t_first-5*hc} {vdd} {t_first-5*hc+e} 0)
-Vb_ref b_ref_s b_ref_m pulse(0 {vdd} {t_cycles+11*hc} {e} {e} {8*hc-e} {cycle})
+Va_sum a_sum_s a_sum_start pulse(0 {vdd} {t_cycles+9*hc} {e} {e} {12*hc-e} {cycle})
+Vb_ref b_ref_s b_ref_start pulse(0 {vdd} {t_cycles+9*hc} {e} {e} {10*hc-e} {cycle})
 Vstrobe strobe_s 0 pulse(0 {vdd} {t_cycles+20*hc} {e} {e} {2*hc-e} {cycle})
-Vdac dac_s 0 pwl(0 0 {t_ramp} {vdd} {t_loop+hc} {vdd} {t_loop+hc+e} 0)
-Vcm_init cm_init_s 0 pwl(0 0 {t_ramp} {vdd} {t_first+84*hc} {vdd} {t_first+84*hc+e} 0)
-Vcm_p1_up cm_p1_m 0 pwl(0 0 {t_ramp} {vdd} {t_cycles+12*hc} {vdd} {t_cycles+12*hc+e} 0)
-Vcm_p1 cm_p1_s cm_p1_m pulse(0 {vdd} {t_cycles+17*hc} {e} {e} {17*hc-e} {cycle})
+Vcm_p1 cm_p1_s cm_p1_start pulse(0 {-vdd} {t_cycles+12*hc} {e} {e} {5*hc-e} {cycle})
 Vcm_p2 cm_p2_s 0 pulse(0 {vdd} {t_cycles+13*hc} {e} {e} {3*hc-e} {cycle})
 Ra_ref a_ref_s s_a_ref 100
 Ra_in a_in_s s_a_in 100
@@ -64,9 +52,9 @@ Ra_res_f a_res_f_s s_a_res_f 100
 Ra_sum a_sum_s s_a_sum 100
 Rb_ref b_ref_s s_b_ref 100
 Rstrobe strobe_s s_strobe_odd 100
-Ra_d1p dac_s s_a_d1p 100
-Ra_d2n dac_s s_a_d2n 100
-Rcm_init cm_init_s s_cm_init 100
+Ra_d1p a_dac_start s_a_d1p 100
+Ra_d2n a_dac_start s_a_d2n 100
+Rcm_init cm_init_start s_cm_init 100
 Rcm_p1 cm_p1_s s_cm_p1 100
 Rcm_p2 cm_p2_s s_cm_p2 100
 
