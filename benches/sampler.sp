@@ -24,11 +24,17 @@ Vsine_n sine_n 0 sin(0.6 -0.3 {fin} 0 0 0)
 Rsource_p sine_p vinp 1k
 Rsource_n sine_n vinn 1k
 
-* sequencer phases, one 4 us period repeated
-* a_ref rises at half-clock 0 and falls at 88, a_in rises at 1 and falls at 89
-Va_ref a_ref_source 0 pwl(0 0 1n {vdd} {88*half_clock} {vdd} {88*half_clock+1n} 0 {conversion} 0)
-+ r=0 td={power_up}
-Va_in a_in_source 0 pwl(0 0 {half_clock} 0 {half_clock+1n} {vdd} {89*half_clock} {vdd}
+* sequencer phases, one 4 us period repeated, and in series the power-up wait of a_ref
+* a_ref is high at half-clocks 0 to 3 and 20 to 87, a_in from 21 to 88. The sequencer
+* also puts set A's summing plates on vrefn at s = 1 to 8 of the even slots. Those edges
+* are left out, because nothing reaches set A in the slots with its residue switches
+* open, and they made the run 1.8 times as long.
+Va_ref a_ref_source a_ref_wait pwl(0 0 1n {vdd} {4*half_clock} {vdd} {4*half_clock+1n} 0
++ {20*half_clock} 0 {20*half_clock+1n} {vdd} {88*half_clock} {vdd} {88*half_clock+1n} 0
++ {conversion} 0) r=0 td={power_up}
+Va_ref_wait a_ref_wait 0 pwl(0 0 {t_ramp} {vdd} {power_up-56*half_clock} {vdd} {power_up-56*half_clock+1n} 0
++ {power_up-2*half_clock} 0 {power_up-2*half_clock+1n} {vdd} {power_up} {vdd} {power_up+1n} 0)
+Va_in a_in_source 0 pwl(0 0 {21*half_clock} 0 {21*half_clock+1n} {vdd} {89*half_clock} {vdd}
 + {89*half_clock+1n} 0 {conversion} 0) r=0 td={power_up}
 Ra_ref a_ref_source s_a_ref 100
 Ra_in a_in_source s_a_in 100
