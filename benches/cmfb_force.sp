@@ -15,8 +15,12 @@ Ibias vdd ibias 10u
 
 * Phases of the power-up wait, 1 ns edges. Set B ties the summing nodes to vrefn, set A
 * holds its summing plates on vrefn and its Cs halves on the DAC at d = 0, and every
-* bootstrapped switch is open with its gate at vss. cm_init is high for 32 clocks, and
-* the first refresh comes in slot 2 of the first conversion, after the measurement.
+* bootstrapped switch is open with its gate at vss. The sequencer leaves this state after
+* four clocks, and here it is held through the run, so the CMFB alone brings the outputs
+* back from the rails. cm_init falls at the end of the wait, 42 clocks before the
+* sequencer lets it fall, so the common mode at 2 us is the switched-capacitor loop's
+* own, which is the harder case. The sequencer's first refresh comes at the start of
+* slot 3, after the measurement.
 Vinit s_cm_init_s 0 pwl(0 {vdd} {1.28u*scale} {vdd} {1.28u*scale+1n} 0)
 Rcm_init s_cm_init_s s_cm_init 100
 Vhi hi_s 0 {vdd}
