@@ -27,12 +27,12 @@ NOISE_TEMP = 85.0
 # and the one that set A amplifies V1 with (None for no amplify of set A). Set A's
 # slope needs its two V1 in one decision's range, so a and b sit at 0.23 and 0.37 V.
 # Then V1 is -0.14 and +0.14 V and set A's d = 0 gives V2 of -0.28 and +0.28 V,
-# well inside the output swing. The hold gain comes from high, low and zero, each
-# after a copy of point c, so that every one of them starts from the same state.
-# high and low also leave residues of +0.5 and -0.5 V.
+# well inside the output swing. The hold gain comes from high, low and zero, and
+# high and low also leave residues of +0.5 and -0.5 V. Each track begins with the
+# sequencer's reset of both sets, so a held V0 no longer depends on the residue
+# before it, and the hold points need no copy of c in front of them.
 POINTS = [("a", 0.23, 1, 0), ("b", 0.37, 1, 0), ("c", -0.23, -1, None),
-          ("high", 0.55, 1, None), ("c2", -0.23, -1, None), ("low", -0.55, -1, None),
-          ("c3", -0.23, -1, None), ("zero", 0.0, 0, None)]
+          ("high", 0.55, 1, None), ("low", -0.55, -1, None), ("zero", 0.0, 0, None)]
 HOLD_POINTS = ("high", "low", "zero")
 
 # output swing over which the OTA's static transfer is fitted
@@ -230,10 +230,27 @@ def resistor_noise_check(runner):
 
 # MDAC transients
 
+# The power-up wait and the first track up to half-clock 21 come from
+# benches/include/start_phases.sp on the wait's grid. Each of its sources ends at the
+# level below, and the schedule adds its later edges in series.
+START_LEVELS = {"a_ref": 1, "a_sum": 0, "a_res_s": 0, "a_d1p": 0, "a_d2n": 0, "a_in": 1,
+                "b_sum": 1, "b_ref": 0, "b_res_s": 1, "cm_p1": 1, "cm_init": 0}
+START_NODES = {"a_d1p": "a_dac_start", "a_d2n": "a_dac_start"}
+HANDOVER = 21
+
+# Half-clocks of the sequencer's track (phases_at in rtl/sequencer.sv) and where the
+# tracks after the first place them. Every edge keeps its order and each step takes one
+# half-clock, except that set B samples for 4 half-clocks instead of 8 and set A tracks
+# the input for 3 instead of 68. Whole tracks make the runs 1.5 to 2.3 times longer, and
+# at tt and 25 MHz they moved no held V0 by more than 3 uV.
+SHORT_TRACK = {0: 0, 3: 1, 4: 2, 5: 3, 6: 4, 7: 5, 15: 9, 17: 10, 18: 11, 20: 12, 21: 13,
+               88: 15, 89: 16, 90: 17}
+
+
 class Schedule:
-    """Phase intervals of the sequencer for the power-up wait and a list of points,
-    each a track, the hold slot, set B's amplify slot and, where the point names a
-    decision for it, set A's amplify slot. The amplifies of such a point, whose
+    """Phase intervals of the sequencer after the shared start table for a list of
+    points, each a track, the hold slot, set B's amplify slot and, where the point names
+    a decision for it, set A's amplify slot. The amplifies of such a point, whose
     residues set the gains, are stretched by `stretch`, and the others are not."""
 
     def __init__(self, wait_hc, hc, stretch, points):
@@ -241,36 +258,45 @@ class Schedule:
         self.times = {}
         self.amplify_a = {}
         self.inputs = []
+        self.wait_hc = wait_hc
         c0 = 64 * wait_hc
+        self.handover = c0 + HANDOVER * wait_hc
 
-        # power-up wait, with set A's Cs closed around the OTA after four clocks
-        self.add("a_ref", 0, c0 - 56 * wait_hc)
-        self.add("b_sum", 0, c0 - 56 * wait_hc)
-        self.add("b_ref", 0, c0 - 5 * wait_hc)
-        self.add("a_d1p", 0, c0 - 55 * wait_hc)
-        self.add("a_d2n", 0, c0 - 55 * wait_hc)
-        self.add("a_res_s", c0 - 54 * wait_hc, c0 - 4 * wait_hc)
-        self.add("a_sum", c0 - 55 * wait_hc, c0 - 3 * wait_hc)
-        self.add("cm_init", 0, c0 + 84 * wait_hc)
-
-        # The first track is whole and on the wait's grid. Later ones are ten
-        # half-clocks, ample for the input switches and the closed loop on set B.
         start = c0
         for index, (name, vin, d, d_a) in enumerate(points):
-            unit, length = (wait_hc, 90) if index == 0 else (hc, 10)
-            s0 = start + length * unit
+            if index == 0:
+                at = {h: start + h * wait_hc for h in SHORT_TRACK}
+                first = self.handover
+
+                # strobe_even ends in half-clock 0 of every conversion
+                self.add("strobe_even", start, at[0] + wait_hc)
+            else:
+                at = {h: start + step * hc for h, step in SHORT_TRACK.items()}
+                first = start
+
+                # set A's Cs take the d = 0 charge and close around the OTA, set B samples the output
+                self.add("a_ref", start, at[4])
+                self.add("a_d1p", at[3], at[5])
+                self.add("a_d2n", at[3], at[5])
+                self.add("a_sum", at[5], at[17])
+                self.add("a_res_s", at[6], at[18])
+                self.add("b_sum", start, at[6])
+                self.add("b_ref", at[7], at[15])
+
+            # set B back on the summing node, set A tracks the input
+            s0 = at[90]
             s1 = s0 + 11 * hc
             extra = stretch if d_a is not None else 0.0
             s2 = s1 + 11 * hc + extra
-            self.add("a_ref", start - 2 * wait_hc if index == 0 else start, s0 - 2 * unit)
-            self.add("a_in", start + unit, s0 - unit)
-            self.add("b_sum", start - 4 * wait_hc if index == 0 else start, s0 - 2 * unit)
-            self.add("b_res_s", start + 3 * unit, s0 + 11 * hc)
+            self.add("b_sum", first if index == 0 else at[18], at[88])
+            self.add("a_ref", first if index == 0 else at[20], at[88])
+            self.add("a_in", first if index == 0 else at[21], at[89])
+            self.add("b_res_s", first if index == 0 else at[7], s0 + 11 * hc)
 
             # hold slot, set B samples V0
+            self.add("a_sum", at[89], s1)
+            self.add("b_ref", at[89], s0 + 9 * hc)
             self.add("a_res_s", s0 + 2 * hc, s2)
-            self.add("a_sum", s0 - unit, s1)
-            self.add("b_ref", s0 - unit, s0 + 9 * hc)
             self.add("strobe_odd", s0 + 10 * hc, s1 + hc)
 
             # set B amplifies, set A samples V1
@@ -282,8 +308,9 @@ class Schedule:
             self.times[name] = (d, s0 + 9 * hc, s1 + 9 * hc, s1 + 9 * hc + extra)
             self.stop = s1 + 10 * hc + extra
             end = s2
+            self.add("cm_p1", first, s2)
 
-            # set A amplifies V1, set B samples V2
+            # set A amplifies V1, set B samples V2, CMFB refresh on its second phase
             if d_a is not None:
                 end = s2 + 11 * hc + extra
                 self.add("a_sum", s2 + hc, end)
@@ -292,6 +319,7 @@ class Schedule:
                 self.add("b_ref", s2 + hc, s2 + 9 * hc + extra)
                 self.add("b_res_s", s2 + 3 * hc, end)
                 self.add("strobe_odd", s2 + 10 * hc + extra, end + hc)
+                self.add("cm_p2", s2 + hc, end)
                 self.amplify_a[name] = (d_a, s2 + 9 * hc, s2 + 9 * hc + extra)
                 self.stop = s2 + 10 * hc + extra
 
@@ -305,7 +333,6 @@ class Schedule:
             # After set A's amplify the next track starts a half-clock late, so set A
             # leaves the summing node before set B joins it, as at a slot boundary.
             start = end if d_a is None else end + hc
-        self.add("cm_p1", 0, self.stop + hc)
 
     @staticmethod
     def dac(bank, d):
@@ -315,23 +342,43 @@ class Schedule:
     def add(self, phase, begin, end):
         if end <= begin:
             raise ValueError(f"{phase}: empty interval")
+        if phase in START_LEVELS and begin < self.handover:
+            raise ValueError(f"{phase}: edge at {begin:.4g} s, before the shared start table ends")
         self.intervals.setdefault(phase, []).append((begin, end))
 
-    def pwl(self, phase, ramp):
+    def merged(self, phase):
         merged = []
         for begin, end in sorted(self.intervals.get(phase, [])):
             if merged and begin <= merged[-1][1] + EDGE:
                 merged[-1][1] = max(merged[-1][1], end)
             else:
                 merged.append([begin, end])
+        return merged
+
+    def pwl(self, phase, ramp):
+        """Levels of a phase, or for a phase of the start table the difference from the
+        level that the table ends at."""
+        base = START_LEVELS.get(phase, 0)
+        merged = self.merged(phase)
+        if base and (not merged or merged[0][0] != self.handover):
+            raise ValueError(f"{phase}: must stay high from the end of the start table")
+        low, high = ("{-vdd}", "0") if base else ("0", "{vdd}")
         points = [(0.0, "0")]
         for begin, end in merged:
             if begin == 0:
-                points = [(0.0, "0"), (ramp, "{vdd}")]
-            else:
-                points += [(begin, "0"), (begin + EDGE, "{vdd}")]
-            points += [(end, "{vdd}"), (end + EDGE, "0")]
+                points = [(0.0, "0"), (ramp, high)]
+            elif not (base and begin == self.handover):
+                points += [(begin, low), (begin + EDGE, high)]
+            points += [(end, high), (end + EDGE, low)]
         return " ".join(f"{t:.6g} {v}" for t, v in points)
+
+    def source(self, phase, ramp):
+        if phase in START_LEVELS:
+            node = START_NODES.get(phase, f"{phase}_start")
+            if phase not in self.intervals:
+                return f"Vp_{phase} p_{phase} {node} 0"
+            return f"Vp_{phase} p_{phase} {node} pwl({self.pwl(phase, ramp)})"
+        return f"Vp_{phase} p_{phase} 0 pwl({self.pwl(phase, ramp)})"
 
     def input_pwl(self, sign, ramp):
         points = []
@@ -364,11 +411,14 @@ def mdac(runner, caps, slow, transfer, cp):
         schedule = Schedule(20e-9, 20e-9, 240e-9, POINTS)
         params = {"t_step": "1n", "t_max": "1n"}
     params["t_stop"] = f"{schedule.stop:.6g}"
+    params["hc"] = f"{schedule.wait_hc:.6g}"
+    params["e"] = f"{EDGE:.6g}"
 
-    body = [f"Vp_{phase} p_{phase} 0 pwl({schedule.pwl(phase, ramp)})" for phase in SEQUENCER_PHASES]
+    body = [schedule.source(phase, ramp) for phase in SEQUENCER_PHASES]
     body += [f"Vinp vinp_source 0 pwl({schedule.input_pwl(1, ramp)})",
              f"Vinn vinn_source 0 pwl({schedule.input_pwl(-1, ramp)})",
-             f".include {DECKS}/mdac.sp"]
+             f".include {DECKS}/mdac.sp",
+             f".include {os.path.join(ROOT, 'benches', 'include', 'start_phases.sp')}"]
     name = f"mdac_{'slow' if slow else 'fast'}"
     folder = runner.run(name, body, params, core=True)
     waves = mp.read_waveforms(os.path.join(folder, "mdac.txt"), ["v(xcore.outp)", "v(xcore.outn)"])

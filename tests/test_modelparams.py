@@ -269,16 +269,27 @@ def test_schedule_amplify_of_set_a():
     assert t_short > schedule.times["a"][3]
     assert schedule.times["b"][1] > t_long
 
-    # after the power-up wait one set at a time on the summing node
+    # After the power-up wait one set at a time is on the summing node, except for the
+    # half-clock of each track in which set A's Cs close around the OTA before set B leaves.
     after = 64 * 20e-9
     intervals = schedule.intervals
-    assert not overlaps(intervals["a_sum"], intervals["b_sum"], after)
+    both = overlaps(intervals["a_sum"], intervals["b_sum"], after)
+    assert len(both) == len(extract.POINTS) - 1
+    for a, b in both:
+        assert min(a[1], b[1]) - max(a[0], b[0]) == pytest.approx(20e-9)
     assert not overlaps(intervals["a_sum"], intervals["a_ref"], after)
     assert not overlaps(intervals["b_sum"], intervals["b_ref"], after)
     assert not overlaps(intervals["a_res_s"], intervals["a_d1p"], after)
     assert not overlaps(intervals["a_res_f"], intervals["a_in"], after)
     with pytest.raises(ValueError):
         schedule.add("a_sum", 1e-6, 1e-6)
+
+    # the shared start table drives the wait and the first track up to half-clock 21
+    with pytest.raises(ValueError):
+        schedule.add("a_sum", 1e-6, 2e-6)
+    assert schedule.source("cm_init", 50e-9) == "Vp_cm_init p_cm_init cm_init_start 0"
+    assert " a_dac_start pwl(" in schedule.source("a_d1p", 50e-9)
+    assert schedule.pwl("a_in", 50e-9).split()[2:4] == [f"{schedule.handover + 68 * 20e-9:.6g}", "0"]
 
 
 # large-signal figures

@@ -1,6 +1,8 @@
 * MDAC cycles on the whole core: track, hold slot, amplify slot of set B with a
 * stretched amplify. The wrapper supplies the phase sources p_*, the input sources
-* vinp_source and vinn_source, and .params t_step, t_max and t_stop. Writes mdac.txt.
+* vinp_source and vinn_source, and .params t_step, t_max and t_stop. It also includes
+* benches/include/start_phases.sp with hc on the wait's grid, whose sources the phase
+* sources continue in series. Writes mdac.txt.
 
 * supply, references and bias, ramped up from zero
 .param t_ramp=50n
