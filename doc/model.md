@@ -75,29 +75,39 @@ worst of the four static gains and the two residue spans at +-0.5 V.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
 |---|---|---|---|---|---|
-| sndr_fast_db | 56.87 | 57.02 | 56.94 | 55.68 | at least 50, stretch 56 |
-| sndr_slow_db | 56.83 | 57.09 | 56.96 | 55.58 | at least 50, stretch 56 |
-| sfdr_fast_db | 80.00 | 80.14 | 79.13 | 79.60 | |
-| sfdr_slow_db | 80.09 | 80.70 | 79.91 | 78.92 | |
-| dnl_lsb | 0.276 | 0.292 | 0.275 | 0.381 | stretch at most 0.8 |
-| inl_lsb | 0.261 | 0.253 | 0.248 | 0.319 | |
-| gain_agreement_pct | 0.0227 | 0.0249 | 0.0228 | 0.0346 | at most 0.1 |
-| hold_gain_fast | 0.99962 | 0.99965 | 0.99952 | 0.99850 | |
-| hold_gain_slow | 0.99954 | 0.99979 | 0.99953 | 0.99588 | |
-| residue span at +-0.5 V, slow, model / transistors (V) | 0.9995 / 0.9994 | 1.0001 / 0.99994 | 0.99933 / 0.99919 | 0.99128 / 0.99126 | |
+| sndr_fast_db | 56.87 | 57.02 | 56.94 | 55.72 | at least 50, stretch 56 |
+| sndr_slow_db | 56.92 | 57.09 | 56.96 | 55.71 | at least 50, stretch 56 |
+| sfdr_fast_db | 80.02 | 80.14 | 79.13 | 80.05 | |
+| sfdr_slow_db | 80.94 | 80.70 | 79.91 | 80.67 | |
+| dnl_lsb | 0.260 | 0.292 | 0.275 | 0.276 | stretch at most 0.8 |
+| inl_lsb | 0.237 | 0.253 | 0.248 | 0.298 | |
+| gain_agreement_pct | 0.0239 | 0.0249 | 0.0228 | 0.0191 | at most 0.1 |
+| hold_gain_fast | 0.99966 | 0.99965 | 0.99952 | 0.99957 | |
+| hold_gain_slow | 0.99972 | 0.99979 | 0.99953 | 0.99947 | |
+| residue span at +-0.5 V, slow, model / transistors (V) | 0.99987 / 0.9998 | 1.0001 / 0.99994 | 0.99933 / 0.99919 | 0.99914 / 0.99913 | |
 | noise_input_estimate_uvrms | 472.1 | 460.4 | 460.4 | 568.3 | |
-| run time of one corner | 309 s | 289 s | 287 s | 323 s | |
+| run time of one corner | 306 s | 289 s | 287 s | 308 s | |
+
+The tt and ff_hot columns come from runs in which the MDAC runs follow the sequencer's
+track start (doc/model_parameters.md). The ss_cold and ss_hot columns are from the runs
+before that change and were not repeated. The change moved gain_agreement_pct from 0.0225
+to 0.0239 at tt and from 0.0353 to 0.0191 at ff_hot, and every SNDR by at most 0.03 dB
+(doc/notes/model-phases-follow-sequencer.md).
 
 Before the points for the hold gain and the dc runs were added, the same bench took 189 s
 at tt on this machine and 219 to 235 s a corner in the CI run, so the corner now costs
-about 90 s more, nearly all of it in the MDAC runs (mdac_fast 96 to 100 s against 66 s,
-mdac_slow 106 to 132 s against 49 s). The SNDR is set by noise: the
+about 90 s more, nearly all of it in the MDAC runs (mdac_fast 96 to 110 s against 66 s,
+mdac_slow 106 to 132 s against 49 s). The sequencer's track start put edges at eight more
+half-clocks of every short track, and two of the eight points were dropped with it, so the
+MDAC runs take about as many time points as before. The SNDR is set by noise: the
 ideal model (no parameters loaded) gives 61.5 dB at -0.5 dBFS, and the 85 C noise estimate takes it to
 about 57 dB, and to 55.7 dB at ff_hot, where the residue noise is largest. That misses
-the 56 dB stretch row at ff_hot, which is listed in signoff/pending. At ff_hot and the slow speed the held +0.55 V input is 4.2 mV low and the -0.55 V input 0.3 mV high, and the residue span at +-0.5 V is 0.9 % short of 1 V. The model follows the span within 0.002 %. The gain agreement
-of about 0.02 % is mostly extracted coupling from the summing plates to nets that follow
-the output during amplify, which acts as feedback capacitance and is in neither Cs nor
-Cf (doc/model_parameters.md).
+the 56 dB stretch row at ff_hot, which is listed in signoff/pending. At ff_hot and the slow
+speed the held +0.55 V input is 0.27 mV low and the -0.55 V input 0.33 mV high, and the
+residue span at +-0.5 V is 0.09 % short of 1 V. The model follows the span within 0.001 %.
+The gain agreement of about 0.02 % is mostly extracted coupling from the summing plates to
+nets that follow the output during amplify, which acts as feedback capacitance and is in
+neither Cs nor Cf (doc/model_parameters.md).
 
 ## Against the transistor converter
 

@@ -28,14 +28,45 @@ CMFB's ctl node their DC level through 1e12 H inductors, which are open above a 
 
 ## MDAC runs
 
-The MDAC runs follow the power-up wait and the first track of a conversion. Then each input
-point gets a short track (10 half-clocks), the hold slot, set B's amplify of V0 (slot 2) and,
-for points a and b, set A's amplify of the V1 that it sampled in slot 2 (slot 3). The
-amplifies of points a and b are stretched, by 240 ns at 25 MHz and 960 ns at 3.125 MHz, so
-they give the residue at the normal end of the amplify (160 ns or 1280 ns after it starts)
-and a settled one at the end of the stretch. The other points are read at the normal end. Set A samples V1 at the end of the stretch, so it amplifies a
-settled V1. After slot 3 the next track starts one half-clock late, so set A leaves the
-summing node before set B joins it, as at any slot boundary.
+The MDAC runs follow the sequencer's phases (phases_at in rtl/sequencer.sv) edge by edge,
+with 1 ns edges through 100 Ohm. The power-up wait and the first track up to half-clock 21
+come from the start table that the block benches share (benches/include/start_phases.sp),
+and model/extract.py continues each of its sources in series. The first track is whole.
+Then each input point gets a short track, the hold slot, set B's amplify of V0 (slot 2) and,
+for points a and b, set A's amplify of the V1 that it sampled in slot 2 (slot 3), in which the
+CMFB refresh is on its second phase. The amplifies of points a and b are stretched, by 240 ns
+at 25 MHz and 960 ns at 3.125 MHz, so they give the residue at the normal end of the amplify
+(160 ns or 1280 ns after it starts) and a settled one at the end of the stretch. The other
+points are read at the normal end. Set A samples V1 at the end of the stretch, so it
+amplifies a settled V1. After slot 3 the next track starts one half-clock late, so set A
+leaves the summing node before set B joins it, as at any slot boundary.
+
+A short track has every edge of the sequencer's track in the same order, but it is 17
+half-clocks long instead of 90. Set B samples the output that set A's Cs hold for 4
+half-clocks instead of 8, set A tracks the input for 3 instead of 68, and every other step
+takes one half-clock.
+
+| Edge | Sequencer | Short track |
+|---|---|---|
+| set A's Cs take the d = 0 charge (a_d1p, a_d2n) | 3 | 1 |
+| a_ref opens | 4 | 2 |
+| the DAC switches open, a_sum closes | 5 | 3 |
+| b_sum opens, a_res_s closes | 6 | 4 |
+| b_ref and b_res_s close | 7 | 5 |
+| b_ref opens | 15 | 9 |
+| a_sum opens | 17 | 10 |
+| a_res_s opens, b_sum closes | 18 | 11 |
+| a_ref closes | 20 | 12 |
+| a_in closes | 21 | 13 |
+| a_ref and b_sum open | 88 | 15 |
+| a_in opens, a_sum and b_ref close | 89 | 16 |
+| hold slot, a_res_f closes | 90 | 17 |
+
+Whole tracks at every point make the fast run half as long again (22587 time points
+against 15195 at tt) and the slow run's simulated time more than twice as long. At tt and
+25 MHz a run with whole tracks held every V0 within 3 uV of the short tracks and gave both
+gains within 2e-5 of themselves and the unfitted hold slope within 3e-6
+(doc/notes/model-phases-follow-sequencer.md).
 
 At the slow speed the wait and the first track run on the fast grid with the slow bias
 already on, which saves a third of the run. At tt the whole slow wait moved the slow gain by
@@ -47,9 +78,7 @@ already on, which saves a third of the run. At tt the whole slow wait moved the 
 | b | +0.37 V | +1 | +0.14 V | 0 | +0.28 V |
 | c | -0.23 V | -1 | +0.14 V | | |
 | high | +0.55 V | +1 | +0.50 V | | |
-| c2 | -0.23 V | -1 | +0.14 V | | |
 | low | -0.55 V | -1 | -0.50 V | | |
-| c3 | -0.23 V | -1 | +0.14 V | | |
 | zero | 0 V | 0 | 0 V | | |
 
 Each gain is the slope between points a and b at one decision, so the OTA offset and the DAC
@@ -58,12 +87,17 @@ inside the output swing. The earlier points (0.16 V and 0.30 V) gave V1 of -0.28
 for which no common decision keeps V2 within 0.3 V, so the points were moved up. The settling
 step at point a is -0.37 V.
 
-The hold gain comes from points high, low and zero. Each of them follows a copy of point c,
-so every held V0 starts from the same state: the same input, decision and residue in the
-slot before, and the same short track. An earlier hold gain was the slope between points a
-and b, of which a follows the power-up wait and b follows set A's amplify. It read 1.0018 at
-tt, more than a flip-around with a finite-gain OTA can give. Points high and low also leave
-set B's residues at +0.5 and -0.5 V, where the model's large-signal term is checked.
+The hold gain comes from points high, low and zero. Every track begins as the sequencer's
+does, with set A's Cs closed around the OTA and set B sampling the outputs they hold, so a
+held V0 starts from the same state whatever residue was on the output before. With the
+older track, which left set B's last residue on the output, the hold points each followed a
+copy of point c (-0.23 V) to give them the same history. With the sequencer's track, two
+copies of c held V0 within 3.2 uV of each other after residues of +0.5 V and -0.5 V at tt
+and ff_hot, against 170 to 580 uV with the older track, so the copies were dropped. An
+earlier hold gain was the slope between points a and b, of which a follows the power-up
+wait and b follows set A's amplify. It read 1.0018 at tt, more than a flip-around with a
+finite-gain OTA can give. Points high and low also leave set B's residues at +0.5 and
+-0.5 V, where the model's large-signal term is checked.
 
 Every amplify was stretched by 840 ns and 3.36 us before the points for the hold gain were
 added. At tt the residues at the end of those stretches and at the normal end of the

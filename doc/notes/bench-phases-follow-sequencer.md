@@ -72,5 +72,5 @@ it).
 
 ron_sweep holds set A's residue switches closed with the summing plates on vrefn, a
 state and not a sequence, and was left as it is. startup and the converter benches run
-the sequencer's gates. The model bench's MDAC runs (Schedule in model/extract.py) keep
-the older track start and a table of their own, and were neither changed nor rerun.
+the sequencer's gates. The model bench's MDAC runs were brought in line afterwards
+(doc/notes/model-phases-follow-sequencer.md).

@@ -24,3 +24,8 @@ At ff_hot and the slow speed the effect is twenty times larger. The +0.55 V inpu
 gain is 0.99588 and the loss falls mostly on positive inputs. The copies of point c after
 high and after low differ by 4.3 mV. The model takes the linear gain only, so at that
 corner it puts about half of the top-of-range loss on the bottom of the range.
+
+The MDAC runs now begin every track with the sequencer's reset of both sets, and the copies
+of point c after high and after low hold V0 within 3.2 uV of each other at tt and ff_hot, so
+the copies were dropped (doc/notes/model-phases-follow-sequencer.md). The 4.3 mV above came
+from the older track, which left the last residue on the output until the hold.
