@@ -267,10 +267,13 @@ simulation or by reading the RTL and decks. The row numbers continue those above
        run past it and d_cosim's recovery forced a step below ngspice's minimum (see the
        note on the converter stops). The converter benches now simulate the sequencer
        as XSPICE gates and flip-flops synthesised from rtl/sequencer.sv by Yosys, which
-       ngspice restores on every backup. Two stops remained in 25 runs, a few ns
-       after a strobe edge while the comparators regenerate. Their cause is not found,
-       and the decks run at reltol=5e-5 with trtol 7, which finished both (see the note
-       on the converter's solver settings).
+       ngspice restores on every backup. The stops that remained came a few ns after
+       a strobe edge: a comparator's hold latch flipped inside one step, because its
+       nodes carry under the default chgtol of charge and the truncation test did not
+       see them, Newton's iterate ran off to NaN and every retry started from it (see
+       the note on the converter stops at a latch flip). The decks now run at
+       chgtol=3e-16 and reltol=2e-4, where no latch node moves more than 0.3 V in one
+       step.
      - Every converter run in CI: a stop voids its run and fails its row.
        converter_sequence at every corner and converter_sine at tt run 7 and 13
        conversions. tests/test_xspice_netlist.py checks the netlist converter.
@@ -294,6 +297,8 @@ simulation or by reading the RTL and decks. The row numbers continue those above
    * - 31
      - CI took 64 to 66 minutes on 8 cores, about 450 CPU-minutes.
      - S
-     - Sequences in place of one input a run, the solver settings above, and shorter
-       benches with their records (see the note on the shorter benches).
+     - Sequences in place of one input a run, the solver settings above, shorter
+       benches with their records (see the note on the shorter benches), the Cf unit
+       fault aimed at the interstage gain row of the capacitor array instead of the
+       model bench, and the longest runs started first.
      - The 2-core CI run named in the README.

@@ -1,7 +1,9 @@
-* ngspice cuts trtol to 1 in a deck with XSPICE bridges, which made the converter
-* run 40 % longer. The standard 7 gave the same codes. At reltol=1e-4 two runs in
-* 25 stopped a few ns after a strobe edge, so the decks solve at 5e-5 (doc/notes,
-* the converter's solver settings).
+* chgtol=3e-16 lets the truncation test see the comparators' latch and output nodes,
+* whose whole swing is 1 to 4 fC and so lay under the default 10 fC. Without it a
+* hold latch could flip inside one step, Newton's iterate ran off to NaN and the run
+* stopped (doc/notes, the converter stops at a latch flip). reltol=2e-4 pays for part
+* of the extra points. ngspice cuts trtol to 1 in a deck with XSPICE bridges, which
+* made the converter run 40 % longer, so the standard 7 is set back.
 set xtrtol=7
-option reltol=5e-5
+option reltol=2e-4 chgtol=3e-16
 run

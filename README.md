@@ -230,7 +230,7 @@ rebuilds and runs against the row that must catch it.
 | Patch | Slip | Caught by |
 |---|---|---|
 | miller_cap_decimal.patch | the OTA's Miller capacitors drawn a decimal place too small, in the schematic and the layout | ota_phase_margin |
-| mdac_caps_cf_unit_size.patch | set A's Cf units drawn 7.81 um wide instead of 8.11 um, in the schematic and the layout, so LVS still matches | model_sndr_fast (the model reads the capacitors from the extracted array) |
+| mdac_caps_cf_unit_size.patch | set A's Cf units drawn 7.81 um wide instead of 8.11 um, in the schematic and the layout, so LVS still matches | mdac_gain_error (set A reads +1.93 % from the extracted array at tt, against 0.1 %) |
 | mdac_caps_cf_net_swap.patch | the Cf and Cs nets swapped in one column of the array's layout | LVS in signoff/mdac_caps.toml |
 | sequencer_slot10_decision.patch | the slot 10 decision index loses its wrap at the conversion length, so d10 is never latched | sequencer_bench |
 

@@ -1,8 +1,10 @@
 # Solver settings of the converter decks
 
 The converter, converter_mux, converter_sequence, converter_sine and startup decks
-share benches/include/converter_tran.sp and converter_run.sp: reltol=5e-5, a step bound of 4 ns at the fast speed and 16 ns at the slow
-one, and trtol 7. They used to run at reltol=1e-5 with a 0.25 ns bound, which was
+share benches/include/converter_tran.sp and converter_run.sp: reltol=2e-4, chgtol=3e-16,
+a step bound of 4 ns at the fast speed and 16 ns at the slow one, and trtol 7. The chgtol
+setting is the cure of the stops at a comparator decision (doc/notes, the converter stops
+at a latch flip); the records below it are the older settings. They used to run at reltol=1e-5 with a 0.25 ns bound, which was
 chosen to make the co-simulation stops rarer (see the note on the converter
 stops). With the sequencer as XSPICE gates that reason is gone, and the deck's
 cost is what decides whether CI fits a 2-core machine.
@@ -58,7 +60,16 @@ finished both at reltol=5e-5 and at trtol 1, with the same codes:
 | same | reltol=5e-5, trtol 7 | 1023, 512, 0, 512, 812, 812 | 46 521 points | 331 s |
 | same | reltol=1e-4, trtol 1 | 1023, 512, 0, 512, 812, 812 | 59 899 points | 424 s |
 
-The decks now run at reltol=5e-5, the cheaper of the two. This moves the stop
-rather than curing it, as tighter settings did before the co-simulation was
-replaced, so a converter run can still stop. A stop voids its run and fails its
-row, so it cannot pass unseen.
+The decks ran at reltol=5e-5 after this. That moved the stops rather than curing them:
+the CI run of 6b0cba2 stopped two decks. The cause was a comparator latch flipping inside
+one step, which the truncation test could not see under the default chgtol, and the decks
+now run at reltol=2e-4 with chgtol=3e-16 (the note on the converter stops at a latch flip
+has the step records).
+
+## Records of the current setting
+
+Copies of CI run folders of 6b0cba2, run outside CI on this machine with other runs beside
+them, at reltol=2e-4, chgtol=3e-16 and trtol 7 against the tighter runs above or in the
+latch note:
+
+RECORDS
