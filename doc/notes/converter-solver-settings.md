@@ -72,4 +72,20 @@ Copies of CI run folders of 6b0cba2, run outside CI on this machine with other r
 them, at reltol=2e-4, chgtol=3e-16 and trtol 7 against the tighter runs above or in the
 latch note:
 
-RECORDS
+| Run | Setting | Codes | Other figures | Points | Time |
+|---|---|---|---|---|---|
+| converter, tt, inputs = 1 | reltol=5e-5, trtol 7 (above) | 13, 261, 383, 512 | common mode 3.091 mV, oxide margin 56.3 mV | 34 685 | 248 s |
+| same | reltol=1e-4, trtol 3 | 13, 261, 383, 512 | common mode 3.087 mV, oxide margin 56.9 mV, power 123.776 to 125.236 uW | 35 795 | 336 s |
+| same | now | 13, 261, 383, 512 | common mode 3.052 mV, oxide margin 54.4 mV, power 123.777 to 125.237 uW | 44 815 | 346 s |
+| converter_sequence, ff_hot | reltol=5e-5, trtol 7 (CI of 6b0cba2) | 1023, 512, 0, 512, 812, 812 | | 46 521 | 330 s |
+| same | reltol=1e-4, trtol 3 | the same | | 47 791 | 409 s |
+| same | now | the same | | 58 533 | 442 s |
+| converter_sine, tt | reltol=1e-4, trtol 1 | 919, 423, 37, 237, 777, 989, 612, 111, 105, 601, 987, 787 | worst 1.143 LSB | 115 878 | 918 s |
+| same | reltol=1e-4, chgtol 1e-16 | the same | worst 1.143 LSB | 161 645 | 1250 s |
+| same | now | the same | worst 1.143 LSB | 115 003 | 919 s |
+| converter, ff_hot, inputs = 4, slow | now | 13, 1010 | power 47.221 and 47.271 uW | 32 487 | 227 s |
+
+The times are wall times with up to eight runs on the machine, so they compare only within
+a day's runs. The oxide margin moved by 2.5 mV, on a row held at 0 mV or more whose worst
+figure is tens of mV. The converter_sequence and converter_sine decks at tt, which stopped in
+that CI run, finished at the new setting with the codes of the tighter runs (the latch note).
