@@ -19,9 +19,10 @@ comparator thresholds inside the core, on held residues stepped around +Vref/4 a
 .include benches/include/core_supplies.sp
 
 * Held residues: cycles 0, 2, 4 and on near +150 mV, the others near -150 mV, each
-* swept from 18 mV below to 18 mV above in 3 mV steps by a slow ramp. Each new
-* level arrives at h = 12 of the cycle before, well before its track.
-.param sweep=0.036
+* swept from 36 mV below to 36 mV above in 6 mV steps by a slow ramp, so every
+* threshold inside the row's 25 mV is bracketed. Each new level arrives at h = 12 of
+* the cycle before, well before its track.
+.param sweep=0.072
 Vcm cm_source 0 0.6
 Vstep_p step_p cm_source pulse(-0.075 0.075 {t_cycles - 10*hc} {e} {e} {cycle - e} {2*cycle})
 Vramp_p vinp_source step_p pwl(0 0 {t_cycles} {-sweep/4} {t_stop} {-sweep/4 + sweep/2*(t_stop - t_cycles)/(24*cycle)})

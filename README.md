@@ -204,10 +204,11 @@ in as schematics through the bench's own `.include` lines.
 | cmfb_ac | common-mode loop through the SC CMFB | phase_margin_deg after a sign check |
 | cmfb_init_ac | common-mode loop of the CMFB start-up amplifier in the power-up wait | phase_margin_deg after a sign check |
 | cmfb_force | start from outputs forced near 0 V and near VDD, summing nodes on the IP's wait-state switches | cm_error_mv |
-| mdac_settle | whole core, one hold and one amplify slot from PWL phases | settle_error_mv, gain_static, gain_160ns |
+| mdac_settle | whole core, one hold and one amplify slot from PWL phases that follow the sequencer | settle_error_mv, gain_static, gain_160ns |
 | comparator | both comparators and the ladder, ideal residue | threshold_error_mv |
 | threshold_core | whole core, 26 track and hold cycles with held residues stepped around +-Vref/4 | threshold_error_mv (Python post step) |
 | sampler | input bootstraps and set A, 64 conversions of a sine | sfdr_db (Python FFT) |
+| mdac_gain | the capacitor array alone, each plate net on a 0 V source, one AC point | gain_error_pct of each set and side, (Cs + Cf)/Cf against 2 (Python post step) |
 | ron_sweep | one bootstrapped residue switch, 0.3 to 0.9 V | ron_max_kohm |
 | startup | whole converter from a supply ramp | ota_current_error_pct, cm_error_mv, boot_error_pct |
 | converter | whole converter with the sequencer as XSPICE gates, DC inputs converted one after another from power-up (`inputs` 1 to 4), every code given with valid high read from a table of the digital outputs | code_error_lsb and power_uw of every conversion but the first, oxide_margin_mv from the second conversion on, cm_error_mv, wait_difference_mv |
