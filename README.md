@@ -22,12 +22,15 @@ redundant digits into the code.
 
 ## Results
 
-The last whole CI run, of commit 6b0cba2 on 2 cores (`taskset -c 0,1 bash .ci/run`,
-clean clone, empty HOME), took 103 minutes and ended SIGNOFF FAIL for the models
-configuration: converter_sequence and converter_sine stopped at tt with "timestep too
-small" (signoff/pending, converter_stop_cause). ota, cmfb and mdac_caps ended SIGNOFF
-PASS. The table below still gives the figures of the earlier run it names, except where
-a row says otherwise.
+The last 2-core CI run, of commit 4340b7b (`taskset -c 0,1 bash .ci/run`, clean clone,
+../shared beside it, empty HOME), took 114 minutes and ended SIGNOFF FAIL for the models
+configuration on two items, both mended in 4793c5d. The interstage gain row lacked the
+reason why the corners' supply does not bear on the capacitor array, so signoff did not
+judge it and the Cf unit fault could catch nothing. threshold_core's staircase did not
+bracket comp_lo at ff_hot (doc/notes/threshold-core-staircase.md). Every converter deck
+finished, none stopped. ota, cmfb and mdac_caps ended SIGNOFF PASS. The whole CI run of
+4793c5d is named below the table. The table gives the figures of the 4340b7b run where
+its row says so, and those of the earlier run named next otherwise.
 
 All figures below come from one run: the whole CI run of commit 7ff308a in a fresh
 clone with ../shared beside it, CI=true and an empty HOME (`bash .ci/run`). Every
@@ -62,22 +65,22 @@ doc/datasheet.md gives the figures as a chip integrator reads them, with min, ty
 | residue settling error in 160 ns | at most 0.6 mV | 0.034 mV | ss_hot | extracted core | met |
 | the same, array alone extracted (signoff/mdac_caps.toml) | at most 0.6 mV | 0.041 mV | ss_hot | extracted array | met |
 | comparator threshold error, 30 mismatch samples | at most 75 mV | 47.0 mV | ss_cold, sample 26 | schematic | met |
-| sampler SFDR, full-scale sine at 121 kHz | at least 62 dB | 77.3 dB | ss_cold | schematic | met |
-| code error, seven DC inputs, 250 kS/s, tt | within 2 LSB | 1 LSB | tt, -499.75 LSB | extracted core | met |
-| code error, seven DC inputs, 250 kS/s, every corner | within 4 LSB | 1 LSB | tt, -499.75 LSB | extracted core | met |
-| code error, two DC inputs, 31.25 kS/s, tt | within 2 LSB | 1 LSB | tt, -499.75 LSB | extracted core | met |
-| code error, two DC inputs, 31.25 kS/s, every corner | within 4 LSB | -4 LSB | ff_hot, 499.25 LSB | extracted core | met, no margin |
+| sampler SFDR, full-scale sine at 121 kHz (4340b7b) | at least 62 dB | 77.2 dB | ss_cold | schematic | met |
+| code error, seven DC inputs, 250 kS/s, tt (4340b7b) | within 2 LSB | 1 LSB | tt, inputs = 1 | extracted core | met |
+| code error, seven DC inputs, 250 kS/s, every corner (4340b7b) | within 4 LSB | 1 LSB | tt, inputs = 1 | extracted core | met |
+| code error, two DC inputs, 31.25 kS/s, tt (4340b7b) | within 2 LSB | 1 LSB | tt, inputs = 4 | extracted core | met |
+| code error, two DC inputs, 31.25 kS/s, every corner (4340b7b) | within 4 LSB | 1 LSB | tt, inputs = 4 (ff_hot -1 LSB) | extracted core | met |
 | code error, 1.08 V, 3 mismatch samples (stretch) | within 4 LSB | 5 LSB | tt, -499.75 LSB, sample 2 | extracted core | missed, listed |
-| supply power at 250 kS/s | at most 600 uW | 125.0 uW | tt, 0.25 LSB | extracted core | met |
-| supply power at 31.25 kS/s | at most 150 uW | 46.2 uW | tt, 499.25 LSB | extracted core | met |
+| supply power at 250 kS/s (4340b7b) | at most 600 uW | 125.2 uW | tt, inputs = 1 | extracted core | met |
+| supply power at 31.25 kS/s (4340b7b) | at most 150 uW | 46.3 uW | tt, inputs = 4 | extracted core | met |
 | OTA current at the end of the power-up wait | at most 5 % | 0.0082 % | ss_hot | extracted core | met |
 | output common mode at the end of the wait | at most 20 mV | 1.79 mV | ff_hot | extracted core | met |
 | boost capacitor voltage at the end of the wait | at most 5 % | 0.0094 % | ss_cold | extracted core | met |
-| model SNDR at 250 kS/s, noise estimated at 85 C | at least 50 dB | 55.68 dB | ff_hot | model | met |
-| model SNDR at 31.25 kS/s, noise estimated at 85 C | at least 50 dB | 55.58 dB | ff_hot | model | met |
-| model SNDR at both speeds (stretch) | at least 56 dB | 55.58 dB | ff_hot, slow | model | missed, listed |
-| model DNL, largest magnitude (stretch) | at most 0.8 LSB | 0.381 LSB | ff_hot | model | met |
-| interstage gain and residue span at +-0.5 V, model against extracted transistors | at most 0.1 % | 0.0346 % | ff_hot | model | met |
+| model SNDR at 250 kS/s, noise estimated at 85 C (4340b7b) | at least 50 dB | 55.72 dB | ff_hot | model | met |
+| model SNDR at 31.25 kS/s, noise estimated at 85 C (4340b7b) | at least 50 dB | 55.71 dB | ff_hot | model | met |
+| model SNDR at both speeds (stretch, 4340b7b) | at least 56 dB | 55.71 dB | ff_hot, slow | model | missed, listed |
+| model DNL, largest magnitude (stretch, 4340b7b) | at most 0.8 LSB | 0.292 LSB | ss_cold | model | met |
+| interstage gain and residue span at +-0.5 V, model against extracted transistors (4340b7b) | at most 0.1 % | 0.0239 % | tt | model | met |
 | sequencer testbench against the model, failed checks | 0 | 0 | | RTL | met |
 | outputs unknown after reset | 0 | 0 | | RTL | met |
 | violations after detailed routing | 0 | 0 | | flow | met |
@@ -87,11 +90,15 @@ doc/datasheet.md gives the figures as a chip integrator reads them, with min, ty
 | OTA first-stage common-mode loop margin, from its least damped closed-loop pole (project) | at least 45 deg | 63.0 deg | ss_cold, fast | extracted core | met |
 | CMFB start-up loop margin (project) | at least 45 deg | 49.1 deg | ff_hot, slow | extracted core | met |
 | residue switch on-resistance, 0.3 to 0.9 V (project) | at most 7 kOhm | 2.97 kOhm | ss_cold | schematic | met |
-| gate-oxide margin below VDD + 0.1 V, whole conversion (project) | at least 0 mV | 35.5 mV | ss_cold, -250.75 LSB | extracted core | met |
-| comparator thresholds inside the core (project) | at most 25 mV | 18.6 mV | ff_hot | extracted core | met |
-| common mode at the end of the first conversion (project) | at most 20 mV | 16.2 mV | ff_hot, 128.25 LSB | extracted core | met |
-| the same, 1.08 V, 3 mismatch samples (project) | at most 20 mV | 15.3 mV | tt, -499.75 LSB, sample 1 | extracted core | met |
+| gate-oxide margin below VDD + 0.1 V, whole conversion (project, 4340b7b) | at least 0 mV | 36.3 mV | ss_cold, inputs = 1 | extracted core | met |
+| comparator thresholds inside the core (project, signoff sim of 4793c5d at ff_hot and ss_cold) | at most 25 mV | 19.99 mV | ff_hot | extracted core | met |
+| common mode at the end of the first conversion (project, 4340b7b) | at most 20 mV | 15.5 mV | ff_hot, inputs = 2 | extracted core | met |
+| the same, 1.08 V, 3 mismatch samples (project, 4340b7b) | at most 20 mV | 11.8 mV | tt, inputs = 3, sample 3 | extracted core | met |
 | code error with a multiplexer step after track (project) | within 4 LSB | 1 LSB | ff_hot, -499.75 LSB | extracted core | met |
+| code error of a sequence with over-range inputs and a reset, tt (project, 4340b7b) | within 2 LSB | 0 LSB | tt | extracted core | met |
+| the same, every corner (project, 4340b7b) | within 4 LSB | 0 LSB | every corner | extracted core | met |
+| code error of twelve conversions of a full-scale sine, tt (project, 4340b7b) | within 2 LSB | 1.14 LSB | tt | extracted core | met |
+| interstage gain (Cs + Cf)/Cf against 2, each set and side (project, signoff sim of 4793c5d) | within 0.1 % | 0.032 % | ff_hot | extracted array | met |
 
 Power counts every bench source (supply, both references, the bias current and both
 inputs) over each judged conversion. The sequencer's own power is not in it, since it
@@ -237,43 +244,51 @@ rebuilds and runs against the row that must catch it.
 
 ## Run times
 
-Measured in the CI run named above, on this machine (8 cores, one ngspice thread a run,
-runs in parallel). Each bench's `minutes` is the time-out of one run.
+The 2-core CI run of 4340b7b (`taskset -c 0,1 bash .ci/run`, clean clone, empty HOME,
+nothing else pinned to those cores) took 114.1 minutes of wall time and 226.1 CPU-minutes
+(user and system time of the whole run). Both are over the aims of 100 minutes and 180
+CPU-minutes. The table is made by `python3 -m adcmeasure.runtimes build/signoff` from that
+run's build folder: a run lasts from its command file to its log's last write, one ngspice
+thread a run, and each bench's `minutes` is the time-out of one run. The Cf unit fault took
+no time there, since its row was not judged; in the run of 4793c5d it reruns the seconds of
+the interstage gain bench.
 
-| Bench | Runs | Each, fast speed | Each, slow speed | CPU minutes | minutes |
-|---|---|---|---|---|---|
-| ota_ac | 8 | 3 to 6 s | 3 to 7 s | 0.6 | 2 |
-| ota_unity_ac | 8 | 5 to 8 s | 5 to 14 s | 1.0 | 2 |
-| ota_cm_ac | 8 | 3 to 5 s | 3 to 5 s | 0.5 | 2 |
-| cmfb_ac | 8 | 4 to 9 s | 5 to 8 s | 0.9 | 2 |
-| cmfb_init_ac | 8 | 4 to 5 s | 4 s | 0.5 | 2 |
-| cmfb_force | 8 | 15 to 30 s | 104 to 123 s | 8.7 | 5 |
-| mdac_settle | 4 | 163 to 177 s |  | 11.4 | 5 |
-| comparator | 30 | 39 to 65 s |  | 23.9 | 4 |
-| threshold_core | 4 | 283 to 304 s |  | 19.3 | 10 |
-| sampler | 2 | 91 to 100 s |  | 3.2 | 5 |
-| ron_sweep | 1 | 3 s |  | 0.1 | 2 |
-| startup | 4 | 237 to 257 s |  | 16.3 | 10 |
-| converter | 45 | 362 to 452 s | 388 to 415 s | 300.6 | 20 |
-| converter_mux | 2 | 396 to 405 s |  | 13.3 | 20 |
-| model | 4 | 287 to 323 s, both speeds (signoff sim, below) |  | 20.3 | 10 |
-| sequencer | 1 | 20 s, both speeds |  | 0.3 | 2 |
-| flow | 1 | 252 s on two threads |  | 8.4 | 12 |
+| Configuration | Bench | Runs | Each | CPU minutes |
+|---|---|---|---|---|
+| sensorcyclicadc | converter | 15 | 265 to 489 s | 86.1 |
+| sensorcyclicadc | converter_sequence | 4 | 471 to 494 s | 32.2 |
+| sensorcyclicadc | model | 4 | 350 to 380 s | 24.4 |
+| sensorcyclicadc | converter_sine | 1 | 972 s | 16.2 |
+| sensorcyclicadc | comparator | 30 | 27 to 42 s | 15.2 |
+| sensorcyclicadc | threshold_core | 4 | 201 to 222 s | 13.9 |
+| sensorcyclicadc | startup | 4 | 99 to 115 s | 7.0 |
+| sensorcyclicadc | flow | 1 | 405 s | 6.8 |
+| mdac_caps | mdac_settle | 4 | 63 to 74 s | 4.4 |
+| sensorcyclicadc | mdac_settle | 4 | 61 to 63 s | 4.1 |
+| sensorcyclicadc | converter_mux | 1 | 226 s | 3.8 |
+| sensorcyclicadc | sampler | 2 | 93 to 95 s | 3.1 |
+| sensorcyclicadc | cmfb_force | 8 | 17 to 20 s | 2.4 |
+| sensorcyclicadc | ota_unity_ac | 8 | 4 to 7 s | 0.7 |
+| sensorcyclicadc | fault sequencer_slot10_decision | 1 | 42 s | 0.7 |
+| cmfb | cmfb_ac | 8 | 4 to 9 s | 0.7 |
+| sensorcyclicadc | fault miller_cap_decimal | 1 | 42 s | 0.7 |
+| sensorcyclicadc | cmfb_init_ac | 8 | 4 to 9 s | 0.7 |
+| sensorcyclicadc | cmfb_ac | 8 | 3 to 6 s | 0.6 |
+| ota | ota_ac | 8 | 2 to 8 s | 0.6 |
+| sensorcyclicadc | ota_cm_ac | 8 | 3 to 4 s | 0.4 |
+| sensorcyclicadc | sequencer | 1 | 24 s | 0.4 |
+| sensorcyclicadc | ota_ac | 8 | 1 to 3 s | 0.3 |
+| sensorcyclicadc | ron_sweep | 1 | 3 s | 0.0 |
+| sensorcyclicadc | fault mdac_caps_cf_unit_size | 1 | 0 s | 0.0 |
+| mdac_caps | fault mdac_caps_cf_net_swap | 1 | 0 s | 0.0 |
+| all | | | | 225.3 |
 
-The planted faults took 426 s more (the Cf unit fault reruns the model bench at every
-corner). The analog configurations ran ota_ac, cmfb_ac and mdac_settle on their
-extracted blocks, with DRC, LVS and extraction taking seconds each. They, the Python
-tests, the sequencer testbench and the layout builds took the remaining 2.9 minutes.
-
-The whole CI run took 65.8 minutes of wall time, of which the spec check of the models
-configuration was 55.8 minutes and its faults 7.1 minutes. It is over the aim of 30
-minutes on 8 cores by 36 minutes, and nothing else ran on the machine. The cost is in
-the converter decks: 45 runs of the second conversion at reltol=1e-5 with the step
-bounded at 0.25 ns at the fast speed, which a looser solver made stop at random slot
-starts (doc/notes, the supply node note). The slow decks keep a 2 ns bound. The
-convergence check for it: the slow run at ff_hot and 499.25 LSB of the CI run of
-f1839c1 was repeated outside CI with the bound at 0.5 ns and gave the same code (1007,
--4 LSB) and the same power (47.039 uW against 47.038 uW), in 971 s on a loaded machine.
+The converter decks cost most. Their solver setting (chgtol=3e-16 and reltol=2e-4, the cure
+of the stops at a comparator decision) takes about 25 to 30 % more time points than the
+setting that stopped (doc/notes, the converter's solver settings), and they took 86 + 32 +
+16 + 4 + 7 CPU-minutes here against 51 + 22 + 8 + 3 + 5 in the 2-core run of 6b0cba2, whose
+sequence and sine runs stopped early. Signoff starts the runs in the order of the rows, so
+the project's longest rows (sine, then sequence) now come first among the project's rows.
 
 ## Repository
 
