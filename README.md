@@ -29,7 +29,10 @@ reason why the corners' supply does not bear on the capacitor array, so signoff 
 judge it and the Cf unit fault could catch nothing. threshold_core's staircase did not
 bracket comp_lo at ff_hot (doc/notes/threshold-core-staircase.md). Every converter deck
 finished, none stopped. ota, cmfb and mdac_caps ended SIGNOFF PASS. The whole CI run of
-4793c5d is named below the table. The table gives the figures of the 4340b7b run where
+4793c5d on all 8 cores (`bash .ci/run`, clean clone, ../shared beside it, empty HOME)
+ended SIGNOFF PASS for all four configurations in 35.4 minutes (229 CPU-minutes), with
+every converter deck finished, the Cf unit fault caught by the interstage gain row and
+comparator_threshold_core at 19.99 mV at ff_hot; it was not repeated on 2 cores. The table gives the figures of the 4340b7b run where
 its row says so, and those of the earlier run named next otherwise.
 
 All figures below come from one run: the whole CI run of commit 7ff308a in a fresh
@@ -91,14 +94,14 @@ doc/datasheet.md gives the figures as a chip integrator reads them, with min, ty
 | CMFB start-up loop margin (project) | at least 45 deg | 49.1 deg | ff_hot, slow | extracted core | met |
 | residue switch on-resistance, 0.3 to 0.9 V (project) | at most 7 kOhm | 2.97 kOhm | ss_cold | schematic | met |
 | gate-oxide margin below VDD + 0.1 V, whole conversion (project, 4340b7b) | at least 0 mV | 36.3 mV | ss_cold, inputs = 1 | extracted core | met |
-| comparator thresholds inside the core (project, signoff sim of 4793c5d at ff_hot and ss_cold) | at most 25 mV | 19.99 mV | ff_hot | extracted core | met |
+| comparator thresholds inside the core (project, CI of 4793c5d) | at most 25 mV | 19.99 mV | ff_hot | extracted core | met |
 | common mode at the end of the first conversion (project, 4340b7b) | at most 20 mV | 15.5 mV | ff_hot, inputs = 2 | extracted core | met |
 | the same, 1.08 V, 3 mismatch samples (project, 4340b7b) | at most 20 mV | 11.8 mV | tt, inputs = 3, sample 3 | extracted core | met |
 | code error with a multiplexer step after track (project) | within 4 LSB | 1 LSB | ff_hot, -499.75 LSB | extracted core | met |
 | code error of a sequence with over-range inputs and a reset, tt (project, 4340b7b) | within 2 LSB | 0 LSB | tt | extracted core | met |
 | the same, every corner (project, 4340b7b) | within 4 LSB | 0 LSB | every corner | extracted core | met |
 | code error of twelve conversions of a full-scale sine, tt (project, 4340b7b) | within 2 LSB | 1.14 LSB | tt | extracted core | met |
-| interstage gain (Cs + Cf)/Cf against 2, each set and side (project, signoff sim of 4793c5d) | within 0.1 % | 0.032 % | ff_hot | extracted array | met |
+| interstage gain (Cs + Cf)/Cf against 2, each set and side (project, CI of 4793c5d) | within 0.1 % | 0.032 % | ff_hot | extracted array | met |
 
 Power counts every bench source (supply, both references, the bias current and both
 inputs) over each judged conversion. The sequencer's own power is not in it, since it
