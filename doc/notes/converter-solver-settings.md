@@ -89,3 +89,27 @@ The times are wall times with up to eight runs on the machine, so they compare o
 a day's runs. The oxide margin moved by 2.5 mV, on a row held at 0 mV or more whose worst
 figure is tens of mV. The converter_sequence and converter_sine decks at tt, which stopped in
 that CI run, finished at the new setting with the codes of the tighter runs (the latch note).
+
+## Looser settings tried for CI time
+
+Before CI was fitted to a 2-core machine we ran the converter_sequence deck at tt once
+more at each of five looser settings, from copies of one `signoff sim` run folder, saving
+the comparators' latch, decide, set_b and reset_b nodes. Newton iterations are the cost
+(one load of every device each), and they do not depend on the machine's load. Raising
+itl4 from 10 to 40 changed nothing at all, so every rejected point is a truncation-test
+rejection, not a Newton failure.
+
+| Setting | Iterations | Points accepted, rejected | Largest latch step | Steps over 0.3 V | Codes |
+|---|---|---|---|---|---|
+| gear, reltol 2e-4, chgtol 3e-16 (now) | 224 732 | 59 204, 15 162 | 0.271 V | 0 | 1023 512 0 512 812 812 |
+| the same, itl4 = 40 | 224 732 | 59 204, 15 162 | 0.271 V | 0 | the same |
+| gear, reltol 2e-4, chgtol 1e-15 | 192 886 | 50 539, 11 738 | 0.400 V | 76 | the same |
+| gear, reltol 5e-4, chgtol 3e-16 | 180 598 | 48 568, 10 672 | 0.380 V | 83 | the same |
+| trap, reltol 2e-4, chgtol 3e-16 | 179 699 | 48 545, 10 203 | 0.384 V | 114 | the same |
+| gear, reltol 1e-3, chgtol 3e-16 | 147 400 | 41 271, 7 525 | 0.570 V | 270 | the same |
+| trap, reltol 5e-4, chgtol 3e-16 | 138 185 | 39 046, 6 757 | 0.760 V | 450 | the same |
+
+The latch nodes carry 1 to 4 fC, above chgtol, so their tolerance is reltol times their
+own charge and a looser reltol loosens them directly. Every setting that saves
+iterations lets a latch node move more than 0.3 V in one step again, and the stops came
+with 0.69 V. The decks keep their setting.
