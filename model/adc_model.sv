@@ -150,23 +150,35 @@ package adc_model;
     return v_linear - ota_error(v_linear, slow) / beta_hold();
   endfunction
 
-  // settled residue without noise
-  function automatic real settled_residue(input real v, input int d, input bit slow, input bit set_b);
+  // An amplify without noise, from the static gains of the set and speed in use.
+  // A conversion works these out once for each set, not once a residue.
+  function automatic real amplified(input real v, input int d, input real gain, input real dac,
+                                    input real offset, input real beta, input bit slow);
     real v_linear;
 
-    v_linear = interstage_gain(slow, set_b) * v - d * dac_gain(slow, set_b) * vref_v
-               + vos_mv * 1.0e-3 / beta_amplify(set_b);
-    return v_linear - ota_error(v_linear, slow) / beta_amplify(set_b);
+    v_linear = gain * v - d * dac * vref_v + offset;
+    return v_linear - ota_error(v_linear, slow) / beta;
   endfunction
 
-  // One residue. The settled value is v_final, and the amplify phase ends with
-  // a signed share of the step from the last residue still left.
-  function automatic real residue(input real v, input int d, input bit slow, input bit set_b);
+  // settled residue without noise
+  function automatic real settled_residue(input real v, input int d, input bit slow, input bit set_b);
+    return amplified(v, d, interstage_gain(slow, set_b), dac_gain(slow, set_b),
+                     vos_mv * 1.0e-3 / beta_amplify(set_b), beta_amplify(set_b), slow);
+  endfunction
+
+  // The settled value is v_settled plus noise, and the amplify phase ends with a
+  // signed share of the step from the last residue still left.
+  function automatic real unsettled(input real v, input real v_settled, input bit slow);
     real v_final, settle;
 
-    v_final = settled_residue(v, d, slow, set_b) + noise_residue_vrms * gaussian();
+    v_final = v_settled + noise_residue_vrms * gaussian();
     settle  = slow ? settle_slow : settle_fast;
     return v_final + settle * (v_final - v);
+  endfunction
+
+  // one residue
+  function automatic real residue(input real v, input int d, input bit slow, input bit set_b);
+    return unsettled(v, settled_residue(v, d, slow, set_b), slow);
   endfunction
 
   function automatic int decide(input real v);
@@ -187,8 +199,16 @@ package adc_model;
 
   // whole conversion: ten decisions on V0 to V9
   function automatic int convert(input real vin, input bit slow);
-    real v;
+    real v, gain[2], dac[2], offset[2], beta[2];
     int  d, sum;
+
+    // index 1 is set B
+    for (int set_b = 0; set_b < 2; set_b++) begin
+      gain[set_b]   = interstage_gain(slow, set_b);
+      dac[set_b]    = dac_gain(slow, set_b);
+      offset[set_b] = vos_mv * 1.0e-3 / beta_amplify(set_b);
+      beta[set_b]   = beta_amplify(set_b);
+    end
 
     v   = hold(vin, slow);
     sum = 0;
@@ -196,7 +216,8 @@ package adc_model;
       d    = decide(v);
       sum += d * (1 << (BITS - i));
       // V1 comes from set B, V2 from set A, and so on
-      if (i < BITS) v = residue(v, d, slow, i % 2 == 1);
+      if (i < BITS)
+        v = unsettled(v, amplified(v, d, gain[i % 2], dac[i % 2], offset[i % 2], beta[i % 2], slow), slow);
     end
     return code_of_sum(sum);
   endfunction
