@@ -3,6 +3,7 @@
 
 import math
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -70,6 +71,12 @@ def write_spiceinit(folder):
     return path
 
 
+def cpu_seconds():
+    """User and system time of the finished child processes."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 class Runner:
     """Runs one deck at a time, each in a folder of its own under the run folder."""
 
@@ -101,9 +108,10 @@ class Runner:
             handle.write("\n".join(lines) + "\n")
 
         start = time.monotonic()
+        cpu_start = cpu_seconds()
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
                                 stderr=subprocess.STDOUT, text=True)
-        self.times[name] = time.monotonic() - start
+        self.times[name] = (time.monotonic() - start, cpu_seconds() - cpu_start)
         with open(os.path.join(folder, f"{name}.log"), "w") as handle:
             handle.write(result.stdout)
         if result.returncode != 0:
@@ -397,8 +405,11 @@ SEQUENCER_PHASES = ["a_in", "a_res_s", "a_res_f", "a_sum", "a_ref", "a_d1p", "a_
                     "strobe_even", "cm_p1", "cm_p2", "cm_init", "bias_slow"]
 
 
-def mdac(runner, caps, slow, transfer, cp):
-    ramp = 50e-9
+def mdac_schedule(slow):
+    """Schedule and transient parameters of one MDAC run."""
+    # The step is bounded at 4 ns at the fast speed and 16 ns at the slow one, as in
+    # the converter decks. The phase edges set most of the points, and the records at
+    # reltol=3e-5 are in doc/notes (a cheaper model bench).
     if slow:
         # The power-up wait and the first track run on the fast grid with the slow
         # bias, which saves a third of the run. Both only bring the bias, the CMFB
@@ -406,13 +417,19 @@ def mdac(runner, caps, slow, transfer, cp):
         # slots. At tt the whole slow wait moved set B's slow gain by 4e-6 of itself.
         schedule = Schedule(20e-9, 160e-9, 960e-9, POINTS)
         schedule.add("bias_slow", 0, schedule.stop + 160e-9)
-        params = {"t_step": "4n", "t_max": "4n"}
+        params = {"t_step": "4n", "t_max": "16n"}
     else:
         schedule = Schedule(20e-9, 20e-9, 240e-9, POINTS)
-        params = {"t_step": "1n", "t_max": "1n"}
+        params = {"t_step": "1n", "t_max": "4n"}
     params["t_stop"] = f"{schedule.stop:.6g}"
     params["hc"] = f"{schedule.wait_hc:.6g}"
     params["e"] = f"{EDGE:.6g}"
+    return schedule, params
+
+
+def mdac(runner, caps, slow, transfer, cp):
+    ramp = 50e-9
+    schedule, params = mdac_schedule(slow)
 
     body = [schedule.source(phase, ramp) for phase in SEQUENCER_PHASES]
     body += [f"Vinp vinp_source 0 pwl({schedule.input_pwl(1, ramp)})",
@@ -504,9 +521,10 @@ def main():
     with open(os.path.join(env["SIGNOFF_DIR"], "model_params.txt"), "w") as handle:
         handle.write(text)
     with open(os.path.join(env["SIGNOFF_DIR"], "run_times.txt"), "w") as handle:
-        for name, seconds in runner.times.items():
-            handle.write(f"{name} {seconds:.1f}\n")
-        handle.write(f"total {time.monotonic() - started:.1f}\n")
+        # wall and CPU seconds
+        for name, (wall, cpu) in runner.times.items():
+            handle.write(f"{name} {wall:.1f} {cpu:.1f}\n")
+        handle.write(f"total {time.monotonic() - started:.1f} {cpu_seconds():.1f}\n")
     sys.stdout.write(text)
 
 

@@ -292,6 +292,16 @@ def test_schedule_amplify_of_set_a():
     assert schedule.pwl("a_in", 50e-9).split()[2:4] == [f"{schedule.handover + 68 * 20e-9:.6g}", "0"]
 
 
+
+@pytest.mark.parametrize("slow,t_max,t_stop", [(0, "4n", 8.84e-6), (1, "16n", 45.32e-6)])
+def test_mdac_runs_take_the_converter_step_bounds(slow, t_max, t_stop):
+    schedule, params = load_extract().mdac_schedule(slow)
+    assert params["t_max"] == t_max
+    assert float(params["t_stop"]) == pytest.approx(t_stop, rel=1e-6)
+    assert float(params["hc"]) == pytest.approx(20e-9)
+    assert ("bias_slow" in schedule.intervals) == bool(slow)
+
+
 # large-signal figures
 
 def sweep(gain, cubic, quintic, offset=1e-4, points=301):

@@ -50,7 +50,8 @@ XWq_lo q_lo 0 cparasitic c=8f
 save v(vdd) v(q_hi) v(q_lo)
 
 * Ten steps over a 150 mV window give 0.15 mV. q is read late in the following
-* reset phase, so the hold latch is checked as well.
+* reset phase, so the hold latch is checked as well. The 4 ns step bound only acts
+* between the strobes, where the latch waits in reset.
 set low_hi = 0.075
 set high_hi = 0.225
 set low_lo = -0.225
@@ -61,7 +62,7 @@ repeat 10
   alterparam test_hi = $&middle_hi
   alterparam test_lo = $&middle_lo
   reset
-  tran 1n 520n
+  tran 1n 520n 0 4n
   meas tran supply find v(vdd) at=1n
   meas tran q_hi_end find v(q_hi) at=440n
   meas tran q_lo_end find v(q_lo) at=515n
