@@ -78,7 +78,8 @@ Xcore vdd 0 vinp vinn vrefp vrefn ibias
 + adc_core
 
 .save v(xcore.outp) v(xcore.outn)
-.tran 1n {t_amp_long + e} uic
+* the converter decks' 4 ns step bound, records in doc/notes (a cheaper model bench)
+.tran 1n {t_amp_long + e} 0 4n uic
 
 .control
 * No edge moves before the 160 ns point when the amplify is stretched, so one run
