@@ -94,6 +94,10 @@ before that change and were not repeated. The change moved gain_agreement_pct fr
 to 0.0239 at tt and from 0.0353 to 0.0191 at ff_hot, and every SNDR by at most 0.03 dB
 (doc/notes/model-phases-follow-sequencer.md).
 
+Since then the MDAC runs take the converter decks' step bounds of 4 ns and 16 ns. That moved
+gain_agreement_pct to 0.0172 at tt and 0.0169 at ff_hot and the SNDR by at most 0.01 dB, and a
+corner now takes about 230 CPU seconds on a shared machine (the note on a cheaper model bench).
+
 Before the points for the hold gain and the dc runs were added, the same bench took 189 s
 at tt on this machine and 219 to 235 s a corner in the CI run, so the corner now costs
 about 90 s more, nearly all of it in the MDAC runs (mdac_fast 96 to 110 s against 66 s,
