@@ -113,3 +113,12 @@ The latch nodes carry 1 to 4 fC, above chgtol, so their tolerance is reltol time
 own charge and a looser reltol loosens them directly. Every setting that saves
 iterations lets a latch node move more than 0.3 V in one step again, and the stops came
 with 0.69 V. The decks keep their setting.
+
+The matrix solver is the one lever that leaves the steps alone. The same deck with KLU in
+place of Sparse, the two runs side by side on this machine, took 224 764 iterations
+against 224 732, gave the same codes and the same largest latch step (0.271 V), and spent
+17.2 s factoring and 4.9 s solving against 24.1 and 5.8 s, 452 s of analysis against 464.
+The converter decks now run with KLU (benches/include/converter_tran.sp). A converter run
+at tt with inputs = 2 gave the same codes (640, 762, 1010), power (124.02 to 125.05 uW),
+common mode (4.6649 mV) and oxide margin (54.452 mV) with KLU as with Sparse. The
+device evaluations take the other 89 % of the time.
