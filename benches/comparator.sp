@@ -4,10 +4,11 @@ comparator thresholds, comp_hi and comp_lo on the reference ladder
 .param test_hi=0.15
 .param test_lo=-0.15
 
-* Tighter than the project default, so the solver follows a latch that resolves a
-* fraction of a mV from its threshold. At 1e-4 about one mismatch sample in twenty
-* stopped there with a timestep too small.
-.option reltol=1e-5
+* chgtol=3e-16 brings the latch nodes, whose whole swing is a few fC, into the
+* truncation test, so the solver follows a latch that resolves a fraction of a mV
+* from its threshold. Without it, reltol=1e-4 left about one mismatch sample in
+* twenty stopped there with a timestep too small, and the bench ran at 1e-5.
+.option reltol=2e-4 chgtol=3e-16
 
 * supply and references
 Vdd vdd 0 {vdd}
@@ -61,7 +62,8 @@ save v(vdd) v(strobe) v(q_hi) v(q_lo)
 * both thresholds by bisection
 * Eight steps over a 200 mV window give 0.8 mV. A threshold outside the window
 * ends at its edge, 100 mV from the target, which fails the row. q is read late
-* in the following reset phase, so the hold latch is checked as well.
+* in the following reset phase, so the hold latch is checked as well. Between the
+* edges nothing moves, so the step is bounded at 20 ns rather than the print step.
 set low_hi = 0.05
 set high_hi = 0.25
 set low_lo = -0.25
@@ -72,7 +74,7 @@ repeat 8
   alterparam test_hi = $&middle_hi
   alterparam test_lo = $&middle_lo
   reset
-  tran 1n 520n
+  tran 1n 520n 0 20n
   meas tran supply find v(vdd) at=1n
   meas tran q_hi_end find v(q_hi) at=440n
   meas tran q_lo_end find v(q_lo) at=515n
