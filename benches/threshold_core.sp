@@ -68,7 +68,7 @@ Xcore vdd 0 vinp vinn vrefp vrefn ibias
 + adc_core
 
 .save v(xcore.outp) v(xcore.outn) v(comp_hi) v(comp_lo)
-.tran 0.5n {t_stop} 0 1n uic
+.tran 0.5n {t_stop} 0 4n uic
 
 .control
 run
