@@ -24,11 +24,11 @@ The bench ran eight bisection transients of 520 ns at reltol=1e-5, each with thr
 bisection step) 470 of the 1261 points came from the 1 ns bound between strobes, and the
 rest lay around the six strobe edges, about 130 points each.
 
-The deck now runs at reltol=2e-4 with chgtol=3e-16, the converter decks' setting, and
-bounds the step at 20 ns. chgtol brings the latch nodes into the truncation test, which is
-what the old reltol=1e-5 was standing in for. The table gives the first
-transient of the old deck at each setting tried. The latch columns are over latch_p,
-latch_n, set_b and reset_b of both comparators.
+The deck now runs at reltol=2e-4 with chgtol=3e-16, the converter decks' setting, bounds
+the step at 20 ns and runs the bisection in one transient. chgtol brings the latch nodes into
+the truncation test, which is what the old reltol=1e-5 was standing in for. The table gives
+the first transient of the old deck at each setting tried. The latch columns are over
+latch_p, latch_n, set_b and reset_b of both comparators.
 
 | Setting | Points | Iterations | Largest latch step | Steps over 0.3 V |
 |---|---|---|---|---|
@@ -44,35 +44,51 @@ Only the chosen setting keeps every latch step under 0.3 V. A 0.3 ns strobe edge
 1 ns changed little (3572 iterations against 3633), and `alter` of the residue sources in
 place of `alterparam` and `reset` saved under 1 s a sample.
 
-The 30-sample runs at ss_cold came from `signoff sim`, one run at a time:
+The new setting alone cut the points by a third but the CPU time by only 16 %, because it
+takes more iterations a point and rejects more steps. So the bisection now runs in one
+transient of 17 strobes in place of eight transients of three, with one initial solution in
+place of eight. The first strobe decides on a zero residue, and after it the strobes test
+comp_hi and comp_lo in turn. comp_hi is tested after comp_lo's test near -150 mV, which left
+it low, and comp_lo after comp_hi's test near +150 mV, which left it high, so every test
+still follows the opposite decision. `stop` halts the run 110 ns after each strobe, late in
+the reset phase, where q is read from the last point, and `alter` sets a DC residue source
+for the next strobe. The residue now steps by about 300 mV within one solver step rather than
+150 mV in 1 ns, and it settles through the 2 kOhm long before the strobe. Each test is read
+69 ns after its strobe falls, where the old deck read comp_hi after 169 ns and comp_lo after
+24 ns.
+
+The first version of the one-transient deck drove the strobes from pulse sources. Samples 17
+and 30 then stopped with a timestep too small at 1.110 us, the rising edge of the sixth
+strobe, with ngspice naming vrefp. Nothing was moving there (the latches were reset and that
+strobe tested comp_hi about 20 mV from its threshold), so these were not metastable
+decisions. The same run of sample 17 finished with the strobes written out as PWL sources, as
+the old deck had them, and gave the figures of the old deck, so the deck now does that. We
+did not look further into the cause.
+
+The 30-sample runs at ss_cold came from `signoff sim`:
 
 | Run | Points a sample | CPU seconds, 30 samples | Worst error |
 |---|---|---|---|
-| reltol 1e-5, 1 ns (before) | 9876 to 10 355 | 852 | 47.265 mV (sample 26) |
-| reltol 2e-4, chgtol 3e-16, 20 ns (now) | 6229 to 6681 | 716 | 47.265 mV (sample 26) |
+| eight transients, reltol 1e-5, 1 ns (before) | 9876 to 10 355 | 852 | 47.265 mV (sample 26) |
+| eight transients, reltol 2e-4, chgtol 3e-16, 20 ns | 6229 to 6681 | 716 | 47.265 mV (sample 26) |
+| one transient, pulse strobes | | 485 | samples 17 and 30 stopped |
+| one transient, PWL strobes (now) | 4608 to 4925 | 532 | 47.265 mV (sample 26) |
 
-29 samples gave the same three figures to the printed digit. Sample 30 ended one bisection
-step lower on comp_hi (144.923 mV against 145.703 mV), which is the 0.78 mV resolution, and
-its error moved from 4.297 to 5.077 mV. Samples 26, 1 and 2 read 197.265 and -128.516,
-158.202 and -173.047, 159.766 and -156.641 mV in both runs.
+The first three ran one sample at a time and the last two at once. In the run of the deck
+as it is now, 29 samples gave the same three figures as the old deck to the printed digit.
+Sample 4 ended one bisection step higher on comp_hi (151.952 mV against 151.172 mV), which is
+the 0.78 mV resolution, with the same error of 12.891 mV set by comp_lo. Samples 26, 1 and 2
+read 197.265 and -128.516, 158.202 and -173.047, 159.766 and -156.641 mV in every run. In the
+eight-transient run at the new setting sample 30 moved by one step instead (145.703 to
+144.923 mV).
 
-The points fell by 36 % but the CPU time by only 16 %, because the new setting takes more
-iterations a point and rejects more steps. The bench stays well above 6 CPU-minutes for the
-30 samples (11.9 here).
+The 30 samples now take about 9 CPU-minutes against 14 before, still above the 6 we aimed
+for. Almost all of the rest is the 17 strobes at this setting.
 
-We also tried the bisection in one transient of 17 strobes in place of eight transients of
-three. After the strobe on a zero residue, the strobes tested comp_hi and comp_lo in turn,
-`stop` halted the run 110 ns after each strobe to read q, and `alter` set a DC residue source
-for the next strobe. It took 482 CPU seconds for the 30 samples. Of the 28 samples that
-finished, 27 gave the figures of the old deck, and sample 4 ended one step higher on comp_hi
-(151.952 against 151.172 mV) with the same error. Samples 17 and 30 stopped with a timestep too
-small at 1.110 us, the rising edge of the sixth strobe, with ngspice naming vrefp. That
-strobe tested comp_hi about 20 mV from its threshold in both, so these were not metastable
-decisions, and we did not find the cause. The deck keeps its eight transients.
-
-For the convergence record, the old setting is the tighter one. Sample 26 at reltol 1e-4
-with chgtol 3e-16 and the 1 ns bound (hand copy) gave 197.265 and -128.516 mV as well, with
-11 507 points in 30 CPU seconds.
+For the convergence record, the old deck is the tighter setting. The deck as it is now, run
+on sample 26 at reltol 1e-4 with chgtol 3e-16 and a 1 ns bound (hand copy), gave 197.265 and
+-128.516 mV as well, with 9072 points in 23 CPU seconds. At the new setting with the latch
+nodes saved it had 4717 points and a largest latch step of 0.256 V, none over 0.3 V.
 
 ## threshold_core
 
