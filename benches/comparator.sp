@@ -18,9 +18,17 @@ Xladder vrefp vrefn vth_hi vcm vth_lo 0 ref_ladder
 
 * residue
 * Zero for the first strobe, then set by the control block for each strobe after it.
-* The 2 kOhm stand for the OTA output impedance at the strobe.
-Vinp inp_source 0 dc 0.6
-Vinn inn_source 0 dc 0.6
+* A level set that way steps at once, so a 1 ns RC and a buffer give it the edge of a
+* settling residue, 110 ns ahead of the strobe. The 2 kOhm stand for the OTA output
+* impedance at the strobe.
+Vinp level_p 0 dc 0.6
+Vinn level_n 0 dc 0.6
+Redge_p level_p edge_p 1k
+Redge_n level_n edge_n 1k
+Cedge_p edge_p 0 1p
+Cedge_n edge_n 0 1p
+Ebuffer_p inp_source 0 edge_p 0 1
+Ebuffer_n inn_source 0 edge_n 0 1
 Rinp inp_source inp 2k
 Rinn inn_source inn 2k
 

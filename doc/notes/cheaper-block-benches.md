@@ -52,8 +52,11 @@ comp_hi and comp_lo in turn. comp_hi is tested after comp_lo's test near -150 mV
 it low, and comp_lo after comp_hi's test near +150 mV, which left it high, so every test
 still follows the opposite decision. `stop` halts the run 110 ns after each strobe, late in
 the reset phase, where q is read from the last point, and `alter` sets a DC residue source
-for the next strobe. The residue now steps by about 300 mV within one solver step rather than
-150 mV in 1 ns, and it settles through the 2 kOhm long before the strobe. Each test is read
+for the next strobe. A level set that way steps at once, so it reaches the 2 kOhm through a
+1 ns RC and a buffer, which gives it the edge of a settling residue and settles long before
+the strobe. All 30 samples at ss_cold gave the same thresholds to the printed digit with
+and without that RC (a `signoff sim` run of the bench against the comparator runs of the
+2-core CI run of 3a62d5d). Each test is read
 69 ns after its strobe falls, where the old deck read comp_hi after 169 ns and comp_lo after
 24 ns.
 
