@@ -28,7 +28,7 @@ A ramp takes 9 s instead of 15 s.
 
 ## Convergence records
 
-Copies of the tt run folder, run by hand, each MDAC run at the old, the new and a tighter
+Copies of the tt run folder, rerun outside signoff, each MDAC run at the old, the new and a tighter
 setting. Figures are from the transistors, not the model. The tighter runs disagree with the
 old setting by up to 6.5e-5 of set A's gain, so that gain was never known better than that, and
 the new setting lies within the spread of the tighter runs.
