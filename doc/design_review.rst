@@ -300,5 +300,9 @@ simulation or by reading the RTL and decks. The row numbers continue those above
      - Sequences in place of one input a run, the solver settings above, shorter
        benches with their records (see the note on the shorter benches), the Cf unit
        fault aimed at the interstage gain row of the capacitor array instead of the
-       model bench, and the longest runs started first.
+       model bench, and the longest runs started first. Then KLU in the converter
+       decks, the comparator's bisection in one transient, and 4 ns step bounds in
+       threshold_core, mdac_settle and the model bench's MDAC runs, each with its
+       records. The 2-core run of 3a62d5d took 95.1 minutes, and its runs add up to
+       187.6 CPU-minutes, still over the aim of 180 (listed in signoff/pending).
      - The 2-core CI run named in the README.

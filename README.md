@@ -22,40 +22,23 @@ redundant digits into the code.
 
 ## Results
 
-The last 2-core CI run, of commit 4340b7b (`taskset -c 0,1 bash .ci/run`, clean clone,
-../shared beside it, empty HOME), took 114 minutes and ended SIGNOFF FAIL for the models
-configuration on two items, both mended in 4793c5d. The interstage gain row lacked the
-reason why the corners' supply does not bear on the capacitor array, so signoff did not
-judge it and the Cf unit fault could catch nothing. threshold_core's staircase did not
-bracket comp_lo at ff_hot (doc/notes/threshold-core-staircase.md). Every converter deck
-finished, none stopped. ota, cmfb and mdac_caps ended SIGNOFF PASS. The whole CI run of
-4793c5d on all 8 cores (`bash .ci/run`, clean clone, ../shared beside it, empty HOME)
-ended SIGNOFF PASS for all four configurations in 35.4 minutes (229 CPU-minutes), with
-every converter deck finished, the Cf unit fault caught by the interstage gain row and
-comparator_threshold_core at 19.99 mV at ff_hot; it was not repeated on 2 cores. The table gives the figures of the 4340b7b run where
-its row says so, and those of the earlier run named next otherwise.
-
-All figures below come from one run: the whole CI run of commit 7ff308a in a fresh
-clone with ../shared beside it, CI=true and an empty HOME (`bash .ci/run`). Every
-configuration ended SIGNOFF PASS. In the
-models configuration every bench that holds the OTA, the CMFB or the capacitor array
-simulates them from their extracted layouts (Magic, capacitance only), and the other
-blocks (bootstraps, switches, comparators, ladder, bias, phase driver) from the
-schematic with junction areas and estimated wire loads. That is what "extracted core"
-means in the Source column. The analog configurations simulate their one drawn block
-extracted and the blocks around it as schematics. Worst is the worst value over every
-corner, speed, input and mismatch sample that the row runs. The transistor rows gave
-the same figures as the CI run of commit f1839c1, before the model, the sequencer's
-testbench and its flow were built. "model" in the Source column means the real-number
-model with this corner's parameters from transistor runs on the extracted core
-(doc/model.md), "RTL" the sequencer in Icarus and "flow" its OpenROAD layout. The
-whole CI run of commit 8f01bdd, which tidied how the model bench reads its files, gave
-every figure the same in 64.2 minutes, and the commits after it change only this README. The first-stage common-mode loop row is newer than both runs. Its bench now holds the
-extracted OTA and judges the closed-loop poles, and its figure comes from `signoff sim`
-runs of that bench at the four corners (doc/notes/ota-first-stage-cm-loop.md). The model rows
-and the model bench's run times come from `signoff sim` runs of the model bench at the four
-corners after its hold gain and large-signal term changed (doc/model.md).
-doc/datasheet.md gives the figures as a chip integrator reads them, with min, typical and max over the corners.
+All figures below come from one run: the whole CI run of commit 3a62d5d on two cores
+(`taskset -c 0,1 bash .ci/run`, clean clone, ../shared beside it, CI=true, an empty
+HOME). It ended SIGNOFF PASS for all four configurations in 95.1 minutes, with every
+converter deck finished and none stopped. In the models configuration every bench that
+holds the OTA, the CMFB or the capacitor array simulates them from their extracted
+layouts (Magic, capacitance only), and the other blocks (bootstraps, switches,
+comparators, ladder, bias, phase driver) from the schematic with junction areas and
+estimated wire loads. That is what "extracted core" means in the Source column. The
+analog configurations simulate their one drawn block extracted and the blocks around it
+as schematics. Worst is the worst value over every corner, speed, input and mismatch
+sample that the row runs. "model" in the Source column means the real-number model with
+this corner's parameters from transistor runs on the extracted core (doc/model.md),
+"RTL" the sequencer in Icarus and "flow" its OpenROAD layout. The commits after 3a62d5d
+change documents only, and the comparator bench, whose residue levels now arrive through
+a 1 ns RC; a `signoff sim` run of that bench gave the same thresholds in all 30 samples.
+doc/datasheet.md gives the figures as a chip integrator reads them, with min, typical and
+max over the corners, from an older run.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -65,43 +48,43 @@ doc/datasheet.md gives the figures as a chip integrator reads them, with min, ty
 | OTA phase margin in hold and track | at least 55 deg | 58.4 deg | ff_hot, slow | extracted core | met |
 | CMFB loop phase margin | at least 45 deg | 97.3 deg | ff_hot, fast | extracted core | met |
 | the same, CMFB alone extracted (signoff/cmfb.toml) | at least 45 deg | 100.0 deg | ff_hot, fast | extracted CMFB | met |
-| residue settling error in 160 ns | at most 0.6 mV | 0.034 mV | ss_hot | extracted core | met |
-| the same, array alone extracted (signoff/mdac_caps.toml) | at most 0.6 mV | 0.041 mV | ss_hot | extracted array | met |
-| comparator threshold error, 30 mismatch samples | at most 75 mV | 47.0 mV | ss_cold, sample 26 | schematic | met |
-| sampler SFDR, full-scale sine at 121 kHz (4340b7b) | at least 62 dB | 77.2 dB | ss_cold | schematic | met |
-| code error, seven DC inputs, 250 kS/s, tt (4340b7b) | within 2 LSB | 1 LSB | tt, inputs = 1 | extracted core | met |
-| code error, seven DC inputs, 250 kS/s, every corner (4340b7b) | within 4 LSB | 1 LSB | tt, inputs = 1 | extracted core | met |
-| code error, two DC inputs, 31.25 kS/s, tt (4340b7b) | within 2 LSB | 1 LSB | tt, inputs = 4 | extracted core | met |
-| code error, two DC inputs, 31.25 kS/s, every corner (4340b7b) | within 4 LSB | 1 LSB | tt, inputs = 4 (ff_hot -1 LSB) | extracted core | met |
-| code error, 1.08 V, 3 mismatch samples (stretch) | within 4 LSB | 5 LSB | tt, -499.75 LSB, sample 2 | extracted core | missed, listed |
-| supply power at 250 kS/s (4340b7b) | at most 600 uW | 125.2 uW | tt, inputs = 1 | extracted core | met |
-| supply power at 31.25 kS/s (4340b7b) | at most 150 uW | 46.3 uW | tt, inputs = 4 | extracted core | met |
-| OTA current at the end of the power-up wait | at most 5 % | 0.0082 % | ss_hot | extracted core | met |
-| output common mode at the end of the wait | at most 20 mV | 1.79 mV | ff_hot | extracted core | met |
+| residue settling error in 160 ns | at most 0.6 mV | 0.029 mV | ss_hot | extracted core | met |
+| the same, array alone extracted (signoff/mdac_caps.toml) | at most 0.6 mV | 0.036 mV | ss_hot | extracted array | met |
+| comparator threshold error, 30 mismatch samples | at most 75 mV | 47.3 mV | ss_cold, sample 26 | schematic | met |
+| sampler SFDR, full-scale sine at 121 kHz | at least 62 dB | 77.2 dB | ss_cold | schematic | met |
+| code error, seven DC inputs, 250 kS/s, tt | within 2 LSB | 1 LSB | tt, inputs = 1 | extracted core | met |
+| code error, seven DC inputs, 250 kS/s, every corner | within 4 LSB | 1 LSB | tt, inputs = 1 | extracted core | met |
+| code error, two DC inputs, 31.25 kS/s, tt | within 2 LSB | 1 LSB | tt, inputs = 4 | extracted core | met |
+| code error, two DC inputs, 31.25 kS/s, every corner | within 4 LSB | 1 LSB | tt, inputs = 4 | extracted core | met |
+| code error, 1.08 V, 3 mismatch samples (stretch) | within 4 LSB | 5 LSB | tt, sample 2 | extracted core | missed, listed |
+| supply power at 250 kS/s | at most 600 uW | 125.2 uW | tt, inputs = 1 | extracted core | met |
+| supply power at 31.25 kS/s | at most 150 uW | 46.3 uW | tt, inputs = 4 | extracted core | met |
+| OTA current at the end of the power-up wait | at most 5 % | 0.029 % | ss_cold | extracted core | met |
+| output common mode at the end of the wait | at most 20 mV | 1.82 mV | ff_hot | extracted core | met |
 | boost capacitor voltage at the end of the wait | at most 5 % | 0.0094 % | ss_cold | extracted core | met |
-| model SNDR at 250 kS/s, noise estimated at 85 C (4340b7b) | at least 50 dB | 55.72 dB | ff_hot | model | met |
-| model SNDR at 31.25 kS/s, noise estimated at 85 C (4340b7b) | at least 50 dB | 55.71 dB | ff_hot | model | met |
-| model SNDR at both speeds (stretch, 4340b7b) | at least 56 dB | 55.71 dB | ff_hot, slow | model | missed, listed |
-| model DNL, largest magnitude (stretch, 4340b7b) | at most 0.8 LSB | 0.292 LSB | ss_cold | model | met |
-| interstage gain and residue span at +-0.5 V, model against extracted transistors (4340b7b) | at most 0.1 % | 0.0239 % | tt | model | met |
+| model SNDR at 250 kS/s, noise estimated at 85 C | at least 50 dB | 55.73 dB | ff_hot | model | met |
+| model SNDR at 31.25 kS/s, noise estimated at 85 C | at least 50 dB | 55.71 dB | ff_hot | model | met |
+| model SNDR at both speeds (stretch) | at least 56 dB | 55.71 dB | ff_hot, slow | model | missed, listed |
+| model DNL, largest magnitude (stretch) | at most 0.8 LSB | 0.292 LSB | ss_cold | model | met |
+| interstage gain and residue span at +-0.5 V, model against extracted transistors | at most 0.1 % | 0.0217 % | ss_hot | model | met |
 | sequencer testbench against the model, failed checks | 0 | 0 | | RTL | met |
 | outputs unknown after reset | 0 | 0 | | RTL | met |
 | violations after detailed routing | 0 | 0 | | flow | met |
-| setup slack, slow and fast corners, 5 % derate | at least 0 ns | 3.51 ns | slow corner | flow | met |
-| hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.14 ns | fast corner | flow | met |
+| setup slack, slow and fast corners, 5 % derate | at least 0 ns | 3.52 ns | slow corner | flow | met |
+| hold slack, slow and fast corners, 5 % derate | at least 0 ns | 0.15 ns | fast corner | flow | met |
 | common mode 2 us after a forced start, both speeds (project) | at most 20 mV | 8.6 mV | ss_cold, fast | extracted core | met |
 | OTA first-stage common-mode loop margin, from its least damped closed-loop pole (project) | at least 45 deg | 63.0 deg | ss_cold, fast | extracted core | met |
 | CMFB start-up loop margin (project) | at least 45 deg | 49.1 deg | ff_hot, slow | extracted core | met |
 | residue switch on-resistance, 0.3 to 0.9 V (project) | at most 7 kOhm | 2.97 kOhm | ss_cold | schematic | met |
-| gate-oxide margin below VDD + 0.1 V, whole conversion (project, 4340b7b) | at least 0 mV | 36.3 mV | ss_cold, inputs = 1 | extracted core | met |
-| comparator thresholds inside the core (project, CI of 4793c5d) | at most 25 mV | 19.99 mV | ff_hot | extracted core | met |
-| common mode at the end of the first conversion (project, 4340b7b) | at most 20 mV | 15.5 mV | ff_hot, inputs = 2 | extracted core | met |
-| the same, 1.08 V, 3 mismatch samples (project, 4340b7b) | at most 20 mV | 11.8 mV | tt, inputs = 3, sample 3 | extracted core | met |
-| code error with a multiplexer step after track (project) | within 4 LSB | 1 LSB | ff_hot, -499.75 LSB | extracted core | met |
-| code error of a sequence with over-range inputs and a reset, tt (project, 4340b7b) | within 2 LSB | 0 LSB | tt | extracted core | met |
-| the same, every corner (project, 4340b7b) | within 4 LSB | 0 LSB | every corner | extracted core | met |
-| code error of twelve conversions of a full-scale sine, tt (project, 4340b7b) | within 2 LSB | 1.14 LSB | tt | extracted core | met |
-| interstage gain (Cs + Cf)/Cf against 2, each set and side (project, CI of 4793c5d) | within 0.1 % | 0.032 % | ff_hot | extracted array | met |
+| gate-oxide margin below VDD + 0.1 V, whole conversion (project) | at least 0 mV | 36.3 mV | ss_cold, inputs = 1 | extracted core | met |
+| comparator thresholds inside the core (project) | at most 25 mV | 19.99 mV | ff_hot | extracted core | met |
+| common mode at the end of the first conversion (project) | at most 20 mV | 15.5 mV | ff_hot, inputs = 2 | extracted core | met |
+| the same, 1.08 V, 3 mismatch samples (project) | at most 20 mV | 11.8 mV | tt, inputs = 3, sample 3 | extracted core | met |
+| code error with a multiplexer step after track (project) | within 4 LSB | 1 LSB | ff_hot, inputs = 4 | extracted core | met |
+| code error of a sequence with over-range inputs and a reset, tt (project) | within 2 LSB | 0 LSB | tt | extracted core | met |
+| the same, every corner (project) | within 4 LSB | 0 LSB | every corner | extracted core | met |
+| code error of twelve conversions of a full-scale sine, tt (project) | within 2 LSB | 1.14 LSB | tt | extracted core | met |
+| interstage gain (Cs + Cf)/Cf against 2, each set and side (project) | within 0.1 % | 0.032 % | ff_hot | extracted array | met |
 
 Power counts every bench source (supply, both references, the bias current and both
 inputs) over each judged conversion. The sequencer's own power is not in it, since it
@@ -117,10 +100,14 @@ specification asks. Loop gain of at least 63 dB is reached (63.9 dB at worst).
 Phase margins of at least 60 degrees are reached in the amplify configuration
 (71.3 degrees) but not in the hold configuration at ff_hot and the slow speed, which
 has 58.4 degrees, 1.6 degrees short of the aim and 3.4 degrees above the
-specification's 55. Residue settling of at most 0.3 mV is reached (0.041 mV at worst on
+specification's 55. Residue settling of at most 0.3 mV is reached (0.036 mV at worst on
 the extracted array in signoff/mdac_caps.toml). The thinnest rows are the CMFB start-up loop
 (49.1 degrees at ff_hot, slow, against 45), the output common mode at the end of the
-first conversion and the in-core comparator threshold (18.6 mV at ff_hot against 25).
+first conversion (15.5 mV at ff_hot against 20) and the in-core comparator threshold
+(19.99 mV at ff_hot against 25). Under mismatch the common mode also has little margin:
+the three samples give 11.8 mV, but the same three seeds drawn on a netlist whose OTA
+fingers are merged into one device each gave 21.0 mV in one sample
+(doc/notes/common-mode-mismatch-margin.md).
 The slow-speed code error at ff_hot, -4 LSB in the last build, came from set A's
 summing plates floating at the hold start: they were pulled below ground, where the off
 summing-plate switches leak at 85 C, more on the high side of the input, so the loss
@@ -134,7 +121,7 @@ hold now starts with the summing plates on the summing node, and ff_hot reads 10
 |---|---|---|---|---|---|
 | OTA | layout/ota.tcl | 9837 um2 | 480 fF | 0 errors, match | phase margin at the MDAC feedback factor, 72.3 deg at worst (at least 55) |
 | CMFB | layout/cmfb.tcl | 1640 um2 | 157 fF | 0 errors, match | common-mode loop margin, 100.0 deg at worst (at least 45) |
-| Cs/Cf array | layout/mdac_caps.tcl | 4445 um2 | 142 fF | 0 errors, match | residue settling, 0.041 mV at worst (at most 0.6) |
+| Cs/Cf array | layout/mdac_caps.tcl | 4445 um2 | 142 fF | 0 errors, match | residue settling, 0.036 mV at worst (at most 0.6) |
 
 Areas and wiring capacitance are signoff's figures from the same run. The OTA's input
 pair and first-stage loads, and every other pair, are interleaved ABBA with dummies at
@@ -247,51 +234,61 @@ rebuilds and runs against the row that must catch it.
 
 ## Run times
 
-The 2-core CI run of 4340b7b (`taskset -c 0,1 bash .ci/run`, clean clone, empty HOME,
-nothing else pinned to those cores) took 114.1 minutes of wall time and 226.1 CPU-minutes
-(user and system time of the whole run). Both are over the aims of 100 minutes and 180
-CPU-minutes. The table is made by `python3 -m adcmeasure.runtimes build/signoff` from that
-run's build folder: a run lasts from its command file to its log's last write, one ngspice
-thread a run, and each bench's `minutes` is the time-out of one run. The Cf unit fault took
-no time there, since its row was not judged; in the run of 4793c5d it reruns the seconds of
-the interstage gain bench.
+The 2-core CI run of 3a62d5d (`taskset -c 0,1 bash .ci/run`, clean clone, ../shared beside
+it, empty HOME, nothing else pinned to those cores) took 95.1 minutes of wall time, within
+the aim of 100, and 188.6 CPU-minutes (user and system time of the whole run). The runs of
+the four configurations' reports add up to 187.6 CPU-minutes, 7.6 over the aim of 180, so
+that aim is missed and listed in signoff/pending. The table is made by
+`python3 -m adcmeasure.runtimes build/signoff` from that run's build folder: a run lasts
+from its command file to its log's last write, one ngspice thread a run, and each bench's
+`minutes` is the time-out of one run. Diagnostic runs outside CI shared the machine's other
+six cores during part of it.
 
 | Configuration | Bench | Runs | Each | CPU minutes |
 |---|---|---|---|---|
-| sensorcyclicadc | converter | 15 | 265 to 489 s | 86.1 |
-| sensorcyclicadc | converter_sequence | 4 | 471 to 494 s | 32.2 |
-| sensorcyclicadc | model | 4 | 350 to 380 s | 24.4 |
-| sensorcyclicadc | converter_sine | 1 | 972 s | 16.2 |
-| sensorcyclicadc | comparator | 30 | 27 to 42 s | 15.2 |
-| sensorcyclicadc | threshold_core | 4 | 201 to 222 s | 13.9 |
-| sensorcyclicadc | startup | 4 | 99 to 115 s | 7.0 |
-| sensorcyclicadc | flow | 1 | 405 s | 6.8 |
-| mdac_caps | mdac_settle | 4 | 63 to 74 s | 4.4 |
-| sensorcyclicadc | mdac_settle | 4 | 61 to 63 s | 4.1 |
-| sensorcyclicadc | converter_mux | 1 | 226 s | 3.8 |
-| sensorcyclicadc | sampler | 2 | 93 to 95 s | 3.1 |
-| sensorcyclicadc | cmfb_force | 8 | 17 to 20 s | 2.4 |
-| sensorcyclicadc | ota_unity_ac | 8 | 4 to 7 s | 0.7 |
-| sensorcyclicadc | fault sequencer_slot10_decision | 1 | 42 s | 0.7 |
-| cmfb | cmfb_ac | 8 | 4 to 9 s | 0.7 |
-| sensorcyclicadc | fault miller_cap_decimal | 1 | 42 s | 0.7 |
-| sensorcyclicadc | cmfb_init_ac | 8 | 4 to 9 s | 0.7 |
-| sensorcyclicadc | cmfb_ac | 8 | 3 to 6 s | 0.6 |
-| ota | ota_ac | 8 | 2 to 8 s | 0.6 |
-| sensorcyclicadc | ota_cm_ac | 8 | 3 to 4 s | 0.4 |
-| sensorcyclicadc | sequencer | 1 | 24 s | 0.4 |
-| sensorcyclicadc | ota_ac | 8 | 1 to 3 s | 0.3 |
-| sensorcyclicadc | ron_sweep | 1 | 3 s | 0.0 |
-| sensorcyclicadc | fault mdac_caps_cf_unit_size | 1 | 0 s | 0.0 |
+| sensorcyclicadc | converter | 15 | 232 to 394 s | 76.0 |
+| sensorcyclicadc | converter_sequence | 4 | 406 to 441 s | 28.3 |
+| sensorcyclicadc | model | 4 | 234 to 238 s | 15.8 |
+| sensorcyclicadc | converter_sine | 1 | 826 s | 13.8 |
+| sensorcyclicadc | threshold_core | 4 | 169 to 186 s | 11.9 |
+| sensorcyclicadc | comparator | 30 | 14 to 25 s | 8.7 |
+| sensorcyclicadc | startup | 4 | 83 to 107 s | 6.2 |
+| sensorcyclicadc | flow | 1 | 344 s | 5.7 |
+| sensorcyclicadc | converter_mux | 1 | 210 s | 3.5 |
+| sensorcyclicadc | sampler | 2 | 102 to 103 s | 3.4 |
+| sensorcyclicadc | mdac_settle | 4 | 43 to 57 s | 3.3 |
+| mdac_caps | mdac_settle | 4 | 39 to 44 s | 2.8 |
+| sensorcyclicadc | cmfb_force | 8 | 14 to 19 s | 2.3 |
+| sensorcyclicadc | cmfb_ac | 8 | 4 to 8 s | 0.8 |
+| sensorcyclicadc | ota_unity_ac | 8 | 4 to 9 s | 0.8 |
+| cmfb | cmfb_ac | 8 | 4 to 9 s | 0.8 |
+| sensorcyclicadc | fault sequencer_slot10_decision | 1 | 41 s | 0.7 |
+| sensorcyclicadc | fault miller_cap_decimal | 1 | 37 s | 0.6 |
+| ota | ota_ac | 8 | 2 to 6 s | 0.5 |
+| sensorcyclicadc | cmfb_init_ac | 8 | 4 to 4 s | 0.5 |
+| sensorcyclicadc | ota_cm_ac | 8 | 2 to 3 s | 0.4 |
+| sensorcyclicadc | ota_ac | 8 | 2 to 3 s | 0.3 |
+| sensorcyclicadc | sequencer | 1 | 16 s | 0.3 |
+| sensorcyclicadc | ron_sweep | 1 | 3 s | 0.1 |
+| sensorcyclicadc | fault mdac_caps_cf_unit_size | 1 | 2 s | 0.0 |
+| sensorcyclicadc | mdac_gain | 4 | 0 to 0 s | 0.0 |
 | mdac_caps | fault mdac_caps_cf_net_swap | 1 | 0 s | 0.0 |
-| all | | | | 225.3 |
+| all | | | | 187.6 |
+
+Against the 2-core run of 4340b7b (226.1 CPU-minutes, 114.1 minutes), the converter decks
+run with KLU (doc/notes, the converter's solver settings), the comparator bisects in one
+transient at the converter decks' setting, and the MDAC runs of the model bench, mdac_settle
+and threshold_core take 4 ns step bounds (doc/notes, the cheaper block benches and the
+cheaper model bench). Looser solver settings of the converter decks all let a comparator
+latch node jump more than 0.3 V in one step again and were not taken. The converter decks'
+Newton iterations split by block in doc/notes/converter-time-by-block.md: the comparators'
+decisions cost a fifth, the bootstraps a sixth, and the clock and sequencer alone a quarter.
 
 The converter decks cost most. Their solver setting (chgtol=3e-16 and reltol=2e-4, the cure
 of the stops at a comparator decision) takes about 25 to 30 % more time points than the
-setting that stopped (doc/notes, the converter's solver settings), and they took 86 + 32 +
-16 + 4 + 7 CPU-minutes here against 51 + 22 + 8 + 3 + 5 in the 2-core run of 6b0cba2, whose
-sequence and sine runs stopped early. Signoff starts the runs in the order of the rows, so
-the project's longest rows (sine, then sequence) now come first among the project's rows.
+setting that stopped (doc/notes, the converter's solver settings). Signoff starts the runs
+in the order of the rows, so the project's longest rows (sine, then sequence) come first
+among the project's rows.
 
 ## Repository
 
