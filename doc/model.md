@@ -94,9 +94,11 @@ before that change and were not repeated. The change moved gain_agreement_pct fr
 to 0.0239 at tt and from 0.0353 to 0.0191 at ff_hot, and every SNDR by at most 0.03 dB
 (doc/notes/model-phases-follow-sequencer.md).
 
-Since then the MDAC runs take the converter decks' step bounds of 4 ns and 16 ns. That moved
+Since then the MDAC runs take the converter decks' step bounds of 4 ns and 16 ns. In
+`signoff sim` runs of the model bench (model with extracted-core parameters) that moved
 gain_agreement_pct to 0.0172 at tt and 0.0169 at ff_hot and the SNDR by at most 0.01 dB, and a
 corner now takes about 230 CPU seconds on a shared machine (the note on a cheaper model bench).
+The 2-core CI run of 3a62d5d gave 0.0217 % at worst (ss_hot).
 
 Before the points for the hold gain and the dc runs were added, the same bench took 189 s
 at tt on this machine and 219 to 235 s a corner in the CI run, so the corner now costs
