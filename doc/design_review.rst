@@ -4,10 +4,11 @@ Design review
 Each case below is a failing case found in the plan before circuit design (rows 1 to 13)
 or in a second reading of the plan against the specification (row 14), and the review of
 the first transistor build below, and the review of the drawn core, the model and the
-datasheet (rows 24 to 31, row 27 being the converter rows' own sequences), in our words,
+datasheet (rows 24 to 32, row 27 being the converter rows' own sequences), in our words,
 with what was done about it and what shows it now. Severity S is serious, M minor. The
-tests named here run in CI: the signoff benches (schematic blocks, and the OTA, CMFB and
-capacitor array from their extracted layouts), the Icarus testbench and the Python tests.
+tests named here run in CI unless the row says otherwise: the signoff benches (schematic
+blocks, and the OTA, CMFB and capacitor array from their extracted layouts), the Icarus
+testbench and the Python tests.
 
 .. list-table::
    :header-rows: 1
@@ -247,7 +248,8 @@ simulation or by reading the RTL and decks. The row numbers continue those above
      - S
      - Set B's Cs kept the charge of the cut conversion through the wait. The track
        start above sets it, so the core restarts as at power-up and the first valid code
-       comes on the 136th rising clock edge after rst_n rises (doc/datasheet.md).
+       comes on the 136th rising clock edge after rst_n rises with slow low at the 33rd
+       edge, and 100 clocks later with slow high there (doc/datasheet.md).
      - converter_sequence: every code given with valid high after a reset in slot 5.
        Both Icarus testbenches keep their reset checks.
    * - 27
@@ -306,3 +308,9 @@ simulation or by reading the RTL and decks. The row numbers continue those above
        records. The 2-core run of 3a62d5d took 95.1 minutes, and its runs add up to
        187.6 CPU-minutes, still over the aim of 180 (listed in signoff/pending).
      - The 2-core CI run named in the README.
+   * - 32
+     - The datasheet gave 136 edges from reset to the first valid code at both
+       speeds; with slow high the first conversion passes with valid low.
+     - M
+     - 236 edges with slow high.
+     - Datasheet run S, one-off, not kept.

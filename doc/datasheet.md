@@ -66,16 +66,25 @@ rising edge or on the falling edge between.
 
 After rst_n rises, two clocks of synchronisation and a power-up wait of 32 clocks pass
 before the first conversion starts. The wait charges the bootstrap capacitors,
-initialises the CMFB and closes the OTA around set A. The first conversion's code is
-presented with valid high at half-clock 2 of the second conversion, on the 136th rising
-clock edge after rst_n rises (about 5.4 us at 25 MHz and 43.5 us at 3.125 MHz). rst_n may be asserted at any time,
+initialises the CMFB and closes the OTA around set A. rst_n may be asserted at any time,
 and every output is at a known level while it is low.
 
+Reset sets the bias to the fast speed, and the first conversion boundary applies the
+slow pin as it stood at the 33rd rising clock edge after rst_n rises, counted from a
+release between two edges. With slow low at that edge, the first conversion's code is
+presented with valid high at half-clock 2 of the second conversion, on the 136th rising
+clock edge after rst_n rises (about 5.4 us at 25 MHz and 43.4 us at 3.125 MHz). With slow
+high at that edge, as in a system that runs at 31.25 kS/s and holds slow high through
+reset, the first conversion applies the slow bias and passes with valid low (see "Order
+of pin changes"), so the first valid code comes one conversion, 100 clocks, later: on
+the 236th rising edge, about 75.4 us at 3.125 MHz. These counts and times are from the
+run S named below the table.
+
 A reset during a conversion drops that conversion's code and starts the macro again
-as at power-up, with the same wait and the same 136 rising edges to the first valid
-code. That code is a normal one, because the start of every track phase sets the
-charge of both capacitor sets afresh, so nothing of the interrupted conversion
-reaches it. For the same reason an input beyond full scale gives code 0 or 1023 and
+as at power-up, with the same wait and the same count of rising edges to the first
+valid code as above for the same level of slow. That code is a normal one, because the
+start of every track phase sets the charge of both capacitor sets afresh, so nothing of
+the interrupted conversion reaches it. For the same reason an input beyond full scale gives code 0 or 1023 and
 leaves the next conversion unaffected.
 
 ### Order of pin changes
@@ -143,7 +152,8 @@ clone) unless the Run column names another.
 | reference current | average from vrefp, over the same runs | 6.76 | 7.67 | 8.39 | | uA | extracted core | CI |
 | bias current | into ibias | | 10 | | | uA | design | |
 | input-referred noise | one conversion, at 85 C | 460 | 472 | 568 | | uV rms | .noise estimate | CI |
-| start-up | rst_n rising to the first valid code | | 136 | | | rising clock edges | RTL | S |
+| start-up | rst_n rising to the first valid code, slow low at the 33rd rising edge | | 136 | | | rising clock edges | RTL | S |
+| start-up | the same with slow high at that edge (the first conversion passes with valid low) | | 236 | | | rising clock edges | RTL | S |
 | start-up | OTA current error at the end of the wait | | 0.0016 | 0.0082 | at most 5 | % | extracted core | CI |
 | start-up | output common-mode error at the end of the wait | | 0.63 | 1.79 | at most 20 | mV | extracted core | CI |
 | start-up | boost capacitor error at the end of the wait | | 0.0074 | 0.0094 | at most 5 | % | extracted core | CI |
@@ -163,8 +173,13 @@ The whole macro is not drawn yet, so its area is not known. The bootstraps, swit
 comparators, ladder, bias and phase driver are schematics.
 
 The typical input and reference currents are at 0.25 LSB and 250 kS/s. The run S is a
-one-off Icarus testbench of rtl/sequencer.sv at commit 1fa1b3a that counts rising clock
-edges from the release of rst_n (between two edges) to valid. It is not kept.
+one-off Icarus testbench of rtl/sequencer.sv at commit cdd6920. It releases rst_n a quarter
+clock after a rising edge and counts rising clock edges to valid: at 25 MHz with slow low, at
+power-up and after a reset in slot 2 of a conversion; at 3.125 MHz with slow low, after a
+reset in the track phase; at 3.125 MHz with slow high through a reset in slot 10 and through
+one in the track phase of a slow conversion; and at 3.125 MHz with slow changed 1 ns after
+each of the rising edges 1 to 40 (low to high) and 30 to 36 (high to low) after rst_n rises,
+which shows that the level at the 33rd edge decides. It is not kept.
 
 ## Plots
 
