@@ -84,8 +84,8 @@ A reset during a conversion drops that conversion's code and starts the macro ag
 as at power-up, with the same wait and the same count of rising edges to the first
 valid code as above for the same level of slow. That code is a normal one, because the
 start of every track phase sets the charge of both capacitor sets afresh, so nothing of
-the interrupted conversion reaches it. For the same reason an input beyond full scale gives code 0 or 1023 and
-leaves the next conversion unaffected.
+the interrupted conversion reaches it. For the same reason an input beyond full scale
+gives code 0 or 1023 and leaves the next conversion unaffected.
 
 ### Order of pin changes
 
